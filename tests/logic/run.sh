@@ -1,0 +1,135 @@
+#!/usr/bin/env bash
+# ============================================================================
+# run.sh    Build and run the controller and cosim tests
+# ============================================================================
+set -u
+cd "$(dirname "$0")/../.."
+
+build=build/logic
+rtl="rtl/hilrow_controller.sv"
+benches="benches/hilrow_macro_driver.sv benches/hilrow_macro_cosim.sv"
+passed=0
+failed=0
+
+rm -rf "$build" build/cosim build/hilrow_macro_cosim.so
+mkdir -p "$build"
+
+# ----------------------------------------------------------------------------
+# Helpers
+# ----------------------------------------------------------------------------
+
+# figure NAME LOG prints the value of the one line "NAME = value"
+figure() {
+  local lines
+  lines=$(grep -E "^$1 = " "$2")
+  if [ "$(printf '%s' "$lines" | grep -c .)" -ne 1 ]; then
+    echo "missing or repeated: $1" >&2
+    return 1
+  fi
+  printf '%s\n' "${lines#*= }"
+}
+
+# expect LOG NAME OP VALUE, with OP one of == <= >=
+expect() {
+  local value
+  value=$(figure "$2" "$1") || return 1
+  if ! awk -v a="$value" -v b="$4" -v op="$3" 'BEGIN {
+      if (a !~ /^-?[0-9.]+$/) exit 1
+      exit !((op == "==" && a + 0 == b + 0) || (op == "<=" && a + 0 <= b + 0) ||
+             (op == ">=" && a + 0 >= b + 0)) }'; then
+    echo "$2 = $value, expected $3 $4" >&2
+    return 1
+  fi
+}
+
+result() {
+  if [ "$2" -eq 0 ]; then
+    passed=$((passed + 1))
+    echo "pass  $1"
+  else
+    failed=$((failed + 1))
+    echo "FAIL  $1"
+  fi
+}
+
+# ----------------------------------------------------------------------------
+# Controller
+# ----------------------------------------------------------------------------
+
+status=0
+yosys -q -l "$build/yosys.log" \
+  -p "read_slang $rtl; synth -top hilrow_controller; check -assert" > /dev/null 2>&1 || status=1
+result "controller synthesis" $status
+
+status=0
+iverilog -g2012 -Wall -Wno-timescale -o "$build/controller_tb.vvp" \
+  $rtl tests/logic/core_model.sv tests/logic/controller_tb.sv || status=1
+if [ $status -eq 0 ]; then
+  vvp -n "$build/controller_tb.vvp" > "$build/controller_tb.log" 2>&1 || status=1
+  expect "$build/controller_tb.log" failures == 0 || status=1
+fi
+result "controller testbench" $status
+
+# ----------------------------------------------------------------------------
+# Cosim top in Icarus
+# ----------------------------------------------------------------------------
+# A dead core floats DOUT, a stuck controller never raises cal_done, and a
+# good core first passes at code 4 or at code 14.
+
+status=0
+iverilog -g2012 -Wall -Wno-timescale -o "$build/cosim_tb.vvp" \
+  $rtl $benches tests/logic/core_model.sv tests/logic/cosim_tb.sv || status=1
+result "cosim testbench build" $status
+
+cosim_case() {
+  local name=$1 plusarg=$2 log="$build/cosim_$1.log" status=0
+  shift 2
+  vvp -n "$build/cosim_tb.vvp" "$plusarg" > "$log" 2>&1 || status=1
+  expect "$log" failures == 0 || status=1
+  while [ $# -gt 0 ]; do
+    expect "$log" "$1" "$2" "$3" || status=1
+    shift 3
+  done
+  result "cosim $name" $status
+}
+
+cosim_case dead  +dead          pattern_errors == 512 calibration_fail == 1 \
+                                locked_code    == 15
+cosim_case stuck +stuck         pattern_errors == 512 calibration_fail == 1 \
+                                lock_cycles    == 150
+cosim_case good  +first_pass=4  pattern_errors == 0   calibration_fail == 0 \
+                                lock_cycles    '<=' 80 locked_code == 5
+cosim_case late  +first_pass=14 pattern_errors == 0   calibration_fail == 0 \
+                                lock_cycles    '<=' 80 locked_code == 15
+
+# ----------------------------------------------------------------------------
+# Shared library and ngspice smoke deck
+# ----------------------------------------------------------------------------
+# vlnggen exits with 0 on failure and names its output after a .v source
+# only, so the library is checked for and renamed.
+
+status=0
+mkdir -p build/cosim
+(cd build/cosim && ngspice vlnggen -- --top-module hilrow_macro_cosim \
+  ../../rtl/hilrow_controller.sv ../../benches/hilrow_macro_driver.sv \
+  ../../benches/hilrow_macro_cosim.sv) > "$build/vlnggen.log" 2>&1
+mv build/cosim/.so build/hilrow_macro_cosim.so || status=1
+result "cosim library" $status
+
+status=0
+log="$build/cosim_smoke.log"
+ngspice -b tests/logic/cosim_smoke.sp > "$log" 2>&1 || status=1
+if grep -i error "$log" | grep -v '^pattern_errors = ' >&2; then
+  status=1
+fi
+expect "$log" pattern_errors     == 256  || status=1
+expect "$log" lock_cycles        == 70   || status=1
+expect "$log" calibration_fail   == 1    || status=1
+expect "$log" locked_code        == 15   || status=1
+expect "$log" bit_order_failures == 0    || status=1
+expect "$log" clock_to_output_ns '>=' 0.1 || status=1
+expect "$log" clock_to_output_ns '<=' 0.2 || status=1
+result "ngspice smoke deck" $status
+
+echo "$passed passed, $failed failed"
+[ $failed -eq 0 ]
