@@ -4,16 +4,19 @@
 .subckt hilrow_bitcell WBL WBLB WWL RWL RBL VDDA VSS
 
 * cross-coupled pair
-* pull-down twice the pull-up strength keeps hold margin at 0.9 V
-XPDQ  Q  QB VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1
-XPDQB QB Q  VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1
-* long pull-up, so the pass device wins a write and the pair leaks little
-XPUQ  Q  QB VDDA VDDA sg13_lv_pmos w=0.15u l=0.20u ng=1
-XPUQB QB Q  VDDA VDDA sg13_lv_pmos w=0.15u l=0.20u ng=1
+* Pull-down at 0.20 um, since hold margin is set by inverter gain and a narrow
+* device leaks less at ff, 1.3 V, 85 C. No read current passes through it.
+XPDQ  Q  QB VSS  VSS  sg13_lv_nmos w=0.20u l=0.13u ng=1
+XPDQB QB Q  VSS  VSS  sg13_lv_nmos w=0.20u l=0.13u ng=1
+* Minimum width at 0.30 um length, so the pass device wins a write at sf,
+* -20 C and the off pull-up leaks little.
+XPUQ  Q  QB VDDA VDDA sg13_lv_pmos w=0.15u l=0.30u ng=1
+XPUQB QB Q  VDDA VDDA sg13_lv_pmos w=0.15u l=0.30u ng=1
 
 * write port
-XPGQ  WBL  WWL Q  VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
-XPGQB WBLB WWL QB VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
+* 0.40 um raises the wordline write margin and cuts its mismatch spread.
+XPGQ  WBL  WWL Q  VSS sg13_lv_nmos w=0.40u l=0.13u ng=1
+XPGQB WBLB WWL QB VSS sg13_lv_nmos w=0.40u l=0.13u ng=1
 
 * read stack, driver on Q
 * 0.4 um pulls a 20 fF RBL down 0.6 V in under 1 ns at ss, 0.9 V
