@@ -1,0 +1,56 @@
+# ============================================================================
+# Makefile    Build, macro run and tests of Hilrow
+# ============================================================================
+
+CONFIG  := signoff/hilrow.toml
+COSIM   := build/hilrow_macro_cosim.so
+SOURCES := rtl/hilrow_controller.sv benches/hilrow_macro_driver.sv benches/hilrow_macro_cosim.sv
+
+.PHONY: all macro cosim test fall-sequence clean
+
+all: macro
+
+# ----------------------------------------------------------------------------
+# Controller and bench driver for d_cosim
+# ----------------------------------------------------------------------------
+# vlnggen exits with 0 when Verilator fails and names its output after a .v
+# source only, so the library is checked for and renamed.
+
+cosim: $(COSIM)
+
+$(COSIM): $(SOURCES)
+	rm -rf build/cosim && mkdir -p build/cosim
+	cd build/cosim && ngspice vlnggen -- --top-module hilrow_macro_cosim \
+	  $(addprefix ../../,$(SOURCES)) > vlnggen.log 2>&1
+	mv build/cosim/.so $@
+
+# ----------------------------------------------------------------------------
+# Macro bench at the typical corner
+# ----------------------------------------------------------------------------
+
+macro: $(COSIM)
+	signoff sim $(CONFIG) macro --corner tt
+
+# ----------------------------------------------------------------------------
+# Fall sequence at the slow and fast ends
+# ----------------------------------------------------------------------------
+
+fall-sequence:
+	signoff sim $(CONFIG) fall_sequence --corner ss_cold
+	signoff sim $(CONFIG) fall_sequence --corner ff_hot
+
+# ----------------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------------
+
+test:
+	tests/logic/run.sh
+	tclsh tests/macro_post.test
+	$(MAKE) $(COSIM)
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  signoff run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf build

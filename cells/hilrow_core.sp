@@ -1,0 +1,220 @@
+* ============================================================================
+* hilrow_core.sp    Array, periphery and sense timing
+* ============================================================================
+.subckt hilrow_core CLK REN WEN A0 A1 A2 A3
++ DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 DIN8 DIN9 DIN10 DIN11 DIN12 DIN13 DIN14 DIN15
++ DLY0 DLY1 DLY2 DLY3
++ DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 DOUT8 DOUT9 DOUT10 DOUT11 DOUT12 DOUT13 DOUT14 DOUT15
++ VDD VDDA VSS
+
+* ----------------------------------------------------------------------------
+* Fall sequence
+* ----------------------------------------------------------------------------
+* CLKP gates the wordlines. D1 ends WDE, D2 ends the read phase that gates
+* SAE, and D3 reopens the input latches, each one delay cell after the last.
+* The latches shut straight from CLK so that the rising edge reaches them
+* through one gate only, which keeps their hold time short.
+
+XCKP CLKP CLK  VDD VSS sg13g2_buf_2
+XD1  D1   CLKP VDD VSS sg13g2_dlygate4sd3_1
+XD2  D2   D1   VDD VSS sg13g2_dlygate4sd3_1
+XD3  D3   D2   VDD VSS sg13g2_dlygate4sd3_1
+XLON LOPEN_N0 CLK D3 VDD VSS sg13g2_nor2_1
+XLOB LOPEN LOPEN_N0 VDD VSS sg13g2_buf_4
+
+* ----------------------------------------------------------------------------
+* Input latches
+* ----------------------------------------------------------------------------
+
+XLRE REN_L  REN   LOPEN VDD VSS sg13g2_dlhq_1
+XLWE WEN_L  WEN   LOPEN VDD VSS sg13g2_dlhq_1
+XLA0 A0_L   A0    LOPEN VDD VSS sg13g2_dlhq_1
+XLA1 A1_L   A1    LOPEN VDD VSS sg13g2_dlhq_1
+XLA2 A2_L   A2    LOPEN VDD VSS sg13g2_dlhq_1
+XLA3 A3_L   A3    LOPEN VDD VSS sg13g2_dlhq_1
+XLK0 DLY0_L DLY0  LOPEN VDD VSS sg13g2_dlhq_1
+XLK1 DLY1_L DLY1  LOPEN VDD VSS sg13g2_dlhq_1
+XLK2 DLY2_L DLY2  LOPEN VDD VSS sg13g2_dlhq_1
+XLK3 DLY3_L DLY3  LOPEN VDD VSS sg13g2_dlhq_1
+XLD0  DIN0_L DIN0  LOPEN VDD VSS sg13g2_dlhq_1
+XLD1  DIN1_L DIN1  LOPEN VDD VSS sg13g2_dlhq_1
+XLD2  DIN2_L DIN2  LOPEN VDD VSS sg13g2_dlhq_1
+XLD3  DIN3_L DIN3  LOPEN VDD VSS sg13g2_dlhq_1
+XLD4  DIN4_L DIN4  LOPEN VDD VSS sg13g2_dlhq_1
+XLD5  DIN5_L DIN5  LOPEN VDD VSS sg13g2_dlhq_1
+XLD6  DIN6_L DIN6  LOPEN VDD VSS sg13g2_dlhq_1
+XLD7  DIN7_L DIN7  LOPEN VDD VSS sg13g2_dlhq_1
+XLD8  DIN8_L DIN8  LOPEN VDD VSS sg13g2_dlhq_1
+XLD9  DIN9_L DIN9  LOPEN VDD VSS sg13g2_dlhq_1
+XLD10 DIN10_L DIN10 LOPEN VDD VSS sg13g2_dlhq_1
+XLD11 DIN11_L DIN11 LOPEN VDD VSS sg13g2_dlhq_1
+XLD12 DIN12_L DIN12 LOPEN VDD VSS sg13g2_dlhq_1
+XLD13 DIN13_L DIN13 LOPEN VDD VSS sg13g2_dlhq_1
+XLD14 DIN14_L DIN14 LOPEN VDD VSS sg13g2_dlhq_1
+XLD15 DIN15_L DIN15 LOPEN VDD VSS sg13g2_dlhq_1
+
+* ----------------------------------------------------------------------------
+* Phase control
+* ----------------------------------------------------------------------------
+* WEN has priority, so a read phase needs REN without WEN. Both bitline
+* precharges wait for the latches to open, which follows the whole fall
+* sequence.
+
+XWEB WEN_B  WEN_L VDD VSS sg13g2_inv_1
+XRD  RD     REN_L WEN_B VDD VSS sg13g2_and2_1
+XPRK PARK   RD    VDD VSS sg13g2_inv_2
+XPCH PCH_B  LOPEN RD    VDD VSS sg13g2_nand2_2
+XWPC WPCH_B LOPEN WEN_L VDD VSS sg13g2_nand2_2
+
+* write enable rises with CLKP and falls with D1
+XWDN WDE_N  CLKP  D1 WEN_L VDD VSS sg13g2_o21ai_1
+XWDE WDE    WDE_N VDD VSS sg13g2_inv_4
+
+* replica wordline, one gate ahead of the read wordlines
+XRWR RWLR   RD    CLKP VDD VSS sg13g2_and2_1
+
+* ----------------------------------------------------------------------------
+* Sense timing
+* ----------------------------------------------------------------------------
+
+XREP RWLR PCH_B PARK REPL VDD VSS hilrow_replica
+XDLY REPL DLY0_L DLY1_L DLY2_L DLY3_L DLO VDD VSS hilrow_delay_line
+
+* pulse on the rising edge of the delay line
+* The starved output edge is squared up first, because a slow edge leaves
+* no overlap for the pulse gate. The delay cell sets the pulse width.
+XPW1 DLO_N  DLO    VDD VSS sg13g2_inv_1
+XPW2 DLO_S  DLO_N  VDD VSS sg13g2_inv_1
+XPW3 DLO_D  DLO_S  VDD VSS sg13g2_dlygate4sd3_1
+XPW4 DLO_DN DLO_D  VDD VSS sg13g2_inv_1
+XSPN SAEP_N DLO_S DLO_DN VDD VSS sg13g2_nand2_1
+
+* gate, read phase stretched to D2
+XSEN SEN_N CLKP D2 RD VDD VSS sg13g2_o21ai_1
+XSAE SAE0  SAEP_N SEN_N VDD VSS sg13g2_nor2_1
+XSAB SAE   SAE0 VDD VSS sg13g2_buf_4
+
+* ----------------------------------------------------------------------------
+* Decode
+* ----------------------------------------------------------------------------
+
+XDEC A0_L A1_L A2_L A3_L RD WEN_L CLKP
++ RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
++ WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
++ VDD VSS hilrow_row_decoder
+
+* ----------------------------------------------------------------------------
+* Array
+* ----------------------------------------------------------------------------
+
+XCOL0 DIN0_L DOUT0
++ WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
++ RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
++ PCH_B PARK WPCH_B WDE SAE VDD VDDA VSS hilrow_column
+XCOL1 DIN1_L DOUT1
++ WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
++ RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
++ PCH_B PARK WPCH_B WDE SAE VDD VDDA VSS hilrow_column
+XCOL2 DIN2_L DOUT2
++ WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
++ RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
++ PCH_B PARK WPCH_B WDE SAE VDD VDDA VSS hilrow_column
+XCOL3 DIN3_L DOUT3
++ WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
++ RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
++ PCH_B PARK WPCH_B WDE SAE VDD VDDA VSS hilrow_column
+XCOL4 DIN4_L DOUT4
++ WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
++ RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
++ PCH_B PARK WPCH_B WDE SAE VDD VDDA VSS hilrow_column
+XCOL5 DIN5_L DOUT5
++ WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
++ RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
++ PCH_B PARK WPCH_B WDE SAE VDD VDDA VSS hilrow_column
+XCOL6 DIN6_L DOUT6
++ WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
++ RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
++ PCH_B PARK WPCH_B WDE SAE VDD VDDA VSS hilrow_column
+XCOL7 DIN7_L DOUT7
++ WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
++ RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
++ PCH_B PARK WPCH_B WDE SAE VDD VDDA VSS hilrow_column
+XCOL8 DIN8_L DOUT8
++ WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
++ RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
++ PCH_B PARK WPCH_B WDE SAE VDD VDDA VSS hilrow_column
+XCOL9 DIN9_L DOUT9
++ WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
++ RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
++ PCH_B PARK WPCH_B WDE SAE VDD VDDA VSS hilrow_column
+XCOL10 DIN10_L DOUT10
++ WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
++ RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
++ PCH_B PARK WPCH_B WDE SAE VDD VDDA VSS hilrow_column
+XCOL11 DIN11_L DOUT11
++ WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
++ RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
++ PCH_B PARK WPCH_B WDE SAE VDD VDDA VSS hilrow_column
+XCOL12 DIN12_L DOUT12
++ WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
++ RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
++ PCH_B PARK WPCH_B WDE SAE VDD VDDA VSS hilrow_column
+XCOL13 DIN13_L DOUT13
++ WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
++ RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
++ PCH_B PARK WPCH_B WDE SAE VDD VDDA VSS hilrow_column
+XCOL14 DIN14_L DOUT14
++ WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
++ RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
++ PCH_B PARK WPCH_B WDE SAE VDD VDDA VSS hilrow_column
+XCOL15 DIN15_L DOUT15
++ WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15
++ RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
++ PCH_B PARK WPCH_B WDE SAE VDD VDDA VSS hilrow_column
+
+* ----------------------------------------------------------------------------
+* Wire loads
+* ----------------------------------------------------------------------------
+* Wordlines and the replica wordline run 16 cells of 5 um on Metal1, and the
+* column controls run the width of the array.
+
+XWR0  RWL0  VSS cparasitic c=16f
+XWW0  WWL0  VSS cparasitic c=16f
+XWR1  RWL1  VSS cparasitic c=16f
+XWW1  WWL1  VSS cparasitic c=16f
+XWR2  RWL2  VSS cparasitic c=16f
+XWW2  WWL2  VSS cparasitic c=16f
+XWR3  RWL3  VSS cparasitic c=16f
+XWW3  WWL3  VSS cparasitic c=16f
+XWR4  RWL4  VSS cparasitic c=16f
+XWW4  WWL4  VSS cparasitic c=16f
+XWR5  RWL5  VSS cparasitic c=16f
+XWW5  WWL5  VSS cparasitic c=16f
+XWR6  RWL6  VSS cparasitic c=16f
+XWW6  WWL6  VSS cparasitic c=16f
+XWR7  RWL7  VSS cparasitic c=16f
+XWW7  WWL7  VSS cparasitic c=16f
+XWR8  RWL8  VSS cparasitic c=16f
+XWW8  WWL8  VSS cparasitic c=16f
+XWR9  RWL9  VSS cparasitic c=16f
+XWW9  WWL9  VSS cparasitic c=16f
+XWR10 RWL10 VSS cparasitic c=16f
+XWW10 WWL10 VSS cparasitic c=16f
+XWR11 RWL11 VSS cparasitic c=16f
+XWW11 WWL11 VSS cparasitic c=16f
+XWR12 RWL12 VSS cparasitic c=16f
+XWW12 WWL12 VSS cparasitic c=16f
+XWR13 RWL13 VSS cparasitic c=16f
+XWW13 WWL13 VSS cparasitic c=16f
+XWR14 RWL14 VSS cparasitic c=16f
+XWW14 WWL14 VSS cparasitic c=16f
+XWR15 RWL15 VSS cparasitic c=16f
+XWW15 WWL15 VSS cparasitic c=16f
+XWRR  RWLR   VSS cparasitic c=16f
+XWPC  PCH_B  VSS cparasitic c=16f
+XWPK  PARK   VSS cparasitic c=16f
+XWWP  WPCH_B VSS cparasitic c=16f
+XWWD  WDE    VSS cparasitic c=16f
+XWSA  SAE    VSS cparasitic c=16f
+XWLO  LOPEN  VSS cparasitic c=16f
+.ends hilrow_core

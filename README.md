@@ -1,0 +1,114 @@
+# Hilrow
+
+Hilrow is a 16-word by 16-bit synchronous 8T SRAM macro on IHP SG13G2 for
+scratchpad and register storage of a low-voltage processor. Each cell has a
+two-transistor read stack on its own read bitline, so a read never disturbs
+the stored node and the cell is sized for write and retention alone. The
+sense enable is timed by a replica read bitline and a 4-bit current-starved
+delay line, whose code the macro's controller calibrates after reset.
+
+## 1. Block diagram
+
+```
+ user port --> hilrow_controller --> input latches --> hilrow_row_decoder --> RWL[15:0], WWL[15:0]
+  (SystemVerilog)  DLY[3:0], A, DIN,    (open after the      (sg13g2 cells)             |
+                   REN, WEN             fall sequence)                                  v
+ CLK ------------------------------> phase control --> 16 x hilrow_column -----------> DOUT[15:0]
+                                       | PCH_B PARK       16 cells, precharge, read sense,
+                                       | WPCH_B WDE       sense latch, write driver
+                                       v
+                               hilrow_replica --> hilrow_delay_line --> SAE pulse
+```
+
+One word is one row, so every write drives all 16 columns. CLK high is the
+access phase and CLK low the precharge phase. Bitlines are charged only in
+the low phase before the access that needs them, and are otherwise parked
+(RBL at VSS) or released (WBL, WBLB).
+
+## 2. Results
+
+The table below holds the figures of this revision. Every figure is from
+the schematic with estimated wire loads, and names the run that made it.
+No column is drawn yet, so no figure is extracted, and the model is not
+built yet.
+
+| Figure | Specification | Value | Source | Run |
+|---|---|---|---|---|
+RESULTS_TABLE
+
+Rows that are not met yet, and parts that are not built yet, are listed
+with their reasons in `signoff/pending`.
+
+## 3. Ports
+
+The core `hilrow_core` has the ports below. The controller wraps the core
+and adds the user port, `cal_done`, `cal_fail` and `cal_code[3:0]`.
+
+| Port | Direction | Function |
+|---|---|---|
+| CLK | in | Clock, high phase is the access |
+| REN, WEN | in | Read and write request. WEN has priority |
+| A0..A3 | in | Word address |
+| DIN0..DIN15 | in | Write data |
+| DLY0..DLY3 | in | Sense-enable delay code, from the controller |
+| DOUT0..DOUT15 | out | Read data, changes only during SAE and holds otherwise |
+| VDD | supply | Periphery |
+| VDDA | supply | Array, equal to VDD, a pin of its own for leakage tests |
+| VSS | supply | Ground |
+
+## 4. Timing
+
+The inputs pass through latches that shut at the rising edge of CLK and open
+again only after the fall sequence of the previous access has ended. The
+wordlines, the replica wordline, WDE, the SAE gate and the latches then
+follow the fall of CLK in that order, each at least 0.2 ns after the last.
+Both precharges wait for the latches to open.
+
+Because precharge starts only when the request has passed the open latches,
+REN, WEN, A, DIN and DLY must be valid at the fall of CLK before the access
+(half a period of setup), for the user port too. They must be held for the
+input latches' hold time after the rising edge.
+
+| Parameter | Value |
+|---|---|
+| Clock | 50 MHz, 50% duty |
+| Setup of requests and data | valid at the fall of CLK before the access |
+| Read access | rising edge of CLK to DOUT, see section 2 |
+
+## 5. Calibration
+
+After reset the controller writes 0x5555 to word 0, 0xAAAA to words 1 and
+2, and 0x5555 to word 3. It then reads the four words at DLY = 0, 1, 2 and
+so on, four reads for each code, checks each result two edges after issuing
+it, and locks the first code at which all four words read back, raised by
+one guard step. If code 15 passes first, or no code passes, `cal_fail` is
+set and DLY holds 15. `cal_done` rises on either outcome, at most 71 cycles
+after reset. After `cal_done` the user port drives the core directly.
+
+## 6. Set-up and verification
+
+Hilrow needs ngspice 45, Verilator, Icarus Verilog, Yosys with `read_slang`,
+Tcl 8.6 with tcllib, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`,
+the sign-off command that judges the design against its specification.
+Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that all that failed is on the pending list.
+
+| Command | Does |
+|---|---|
+| `make` | builds the controller and bench driver for d_cosim and runs the macro bench at the typical corner, printing its figures |
+| `make test` | runs the controller, cosim and measurement tests, then `signoff run` on each configuration in `signoff/` |
+| `make fall-sequence` | runs the fall-sequence bench at ss_cold and ff_hot |
+
+`.ci/run` installs the Debian packages that the build uses and runs
+`make test`.
+
+## 7. Files
+
+| Folder | Contents |
+|---|---|
+| `cells/` | SPICE subcircuits, one block a file |
+| `rtl/` | the controller |
+| `benches/` | ngspice decks, the cosim bench driver and the macro measurement |
+| `signoff/` | sign-off configuration, locked limits and the pending list |
+| `tests/` | logic and measurement tests, test cases and planted faults |
+| `doc/` | design review findings and design notes |
