@@ -2,39 +2,19 @@ Hilrow standby leakage, every cell with its read driver on
 * ============================================================================
 * leakage.sp    Cell and periphery standby leakage
 * ============================================================================
-* All 16 words are written with 0xFFFF, which turns every read driver on,
-* and the clock then stops low with no request.
+* Every cell starts with Q high, which turns its read driver on, and the
+* clock stays low with no request. The initial states are released after
+* the operating point, so a cell that cannot hold its state is seen.
 
 * ----------------------------------------------------------------------------
-* Supplies and clock
+* Supplies and inputs
 * ----------------------------------------------------------------------------
 
 Vcore  vdd_core  0 {vdd}
 Varray vdda      0 {vdd}
 Vbench vdd_bench 0 {vdd}
-Vclk   clk_src   0 pulse(0 {vdd} 10n 0.1n 0.1n 9.9n 20n)
-Vrun   run_s     0 pwl(0 {vdd} 325n {vdd} 325.1n 0)
-XCKG   clk       clk_src run_s vdd_bench 0 sg13g2_and2_1
-
-* ----------------------------------------------------------------------------
-* Writes of 0xFFFF to words 0 to 15
-* ----------------------------------------------------------------------------
-
-Va0  a0_s  0 pulse(0 {vdd} 21n  0.1n 0.1n 19.9n  40n)
-Va1  a1_s  0 pulse(0 {vdd} 41n  0.1n 0.1n 39.9n  80n)
-Va2  a2_s  0 pulse(0 {vdd} 81n  0.1n 0.1n 79.9n  160n)
-Va3  a3_s  0 pulse(0 {vdd} 161n 0.1n 0.1n 159.9n 320n)
-Vwen wen_s 0 pwl(0 {vdd} 321n {vdd} 321.1n 0)
-Vlo  lo_s  0 0
-Vhi  hi_s  0 {vdd}
-
-XBA0 a0  a0_s  vdd_bench 0 sg13g2_buf_1
-XBA1 a1  a1_s  vdd_bench 0 sg13g2_buf_1
-XBA2 a2  a2_s  vdd_bench 0 sg13g2_buf_1
-XBA3 a3  a3_s  vdd_bench 0 sg13g2_buf_1
-XBWE wen wen_s vdd_bench 0 sg13g2_buf_1
-XBLO lo  lo_s  vdd_bench 0 sg13g2_buf_1
-XBHI hi  hi_s  vdd_bench 0 sg13g2_buf_4
+Vlo    lo_s      0 0
+XBLO   lo        lo_s vdd_bench 0 sg13g2_buf_4
 
 * ----------------------------------------------------------------------------
 * Core
@@ -42,9 +22,10 @@ XBHI hi  hi_s  vdd_bench 0 sg13g2_buf_4
 
 .include cells/hilrow_column.sp
 .include cells/hilrow_core.sp
+.include benches/leakage_state.inc
 
-XCORE clk lo wen a0 a1 a2 a3
-+ hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi
+XCORE lo lo lo lo lo lo lo
++ lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo
 + lo lo lo lo
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
 + vdd_core vdda 0 hilrow_core
@@ -69,19 +50,18 @@ XL15 doutl15 dout15 vdd_bench 0 sg13g2_inv_1
 * ----------------------------------------------------------------------------
 * Standby
 * ----------------------------------------------------------------------------
-* The floating write bitlines settle over microseconds, so the currents are
-* averaged over the last 2 us of a 10 us run. Their share of the cell
+* The floating write bitlines drift for microseconds, so the currents are
+* averaged over the last 0.5 us of a 3 us run. Their share of the cell
 * current is drawn from VDD through the write drivers and is counted with
 * the periphery.
 
 .control
 set num_threads=1
-tran 0.1n 10u 0 50n
-let half    = v(vdd_bench)[0] / 2
+tran 1n 3u 0 50n
 let least   = 0.8 * v(vdd_bench)[0]
 let last    = length(time) - 1
-meas tran i_array avg i(varray) from=8u to=10u
-meas tran i_core  avg i(vcore)  from=8u to=10u
+meas tran i_array avg i(varray) from=2.5u to=3u
+meas tran i_core  avg i(vcore)  from=2.5u to=3u
 let cell_leakage_na      = -i_array / 256 * 1e9
 let periphery_leakage_na = -i_core * 1e9
 
@@ -89,7 +69,7 @@ let periphery_leakage_na = -i_core * 1e9
 let state_errors = 0
 foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    let apart = v(xcore.xcol$c.xc$r.q)[last] - v(xcore.xcol$c.xc$r.qb)[last]
+    let apart = v(xcore.xcol{$c}.xc{$r}.q)[last] - v(xcore.xcol{$c}.xc{$r}.qb)[last]
     if apart < least
       let state_errors = state_errors + 1
     end

@@ -152,6 +152,11 @@ adout [dout15 dout14 dout13 dout12 dout11 dout10 dout9 dout8
 .control
 set num_threads=1
 set norefvalue
+
+* XSPICE cuts trtol to 1 when A devices are present, which tripled the
+* iterations of each cycle. The analog default of 7 is restored.
+set xtrtol=7
+
 save clk_core mark busy bad done cal_done cal_fail
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7
 + dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15

@@ -1,0 +1,21 @@
+===================================
+Transient stops on a tiny timestep
+===================================
+
+Two solver settings stopped the core transient with "timestep too small"
+in its first nanoseconds: the default relative tolerance of 1e-3 with the
+SPARSE solver, and KLU at 1e-4 on the fall-sequence bench.
+
+Cause
+  Not isolated. In the precharge scheme the write bitlines float outside a
+  write, and a node with no DC path leaves the matrix nearly singular,
+  which is the likely cause.
+
+Fix
+  Every node gets a 1 TOhm shunt (rshunt), with gear integration and the
+  default relative tolerance of 1e-3 on the SPARSE solver. The shunt draws
+  about 1 pA at 1.3 V, well below the leakage that any row bounds. With it,
+  the first ten cycles of the macro bench ran through at the typical corner
+  and read the calibration words as with a tolerance of 1e-4, with DOUT
+  crossing 0.04 ns later. KLU was dropped, because it still stopped the
+  slow-corner macro run at 45 ns.
