@@ -161,7 +161,7 @@ save clk_core mark busy bad done cal_done cal_fail
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7
 + dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
 + vcore#branch varray#branch
-stop when v(done) > 0.45
+stop when v(done) > 0.85
 tran 0.1n 3020n 0 1n
 rusage totaltime traniter
 set wr_singlescale

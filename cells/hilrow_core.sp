@@ -26,32 +26,65 @@ XLOB LOPEN LOPEN_N0 VDD VSS sg13g2_buf_4
 * Input latches
 * ----------------------------------------------------------------------------
 
-XLRE REN_L  REN   LOPEN VDD VSS sg13g2_dlhq_1
-XLWE WEN_L  WEN   LOPEN VDD VSS sg13g2_dlhq_1
-XLA0 A0_L   A0    LOPEN VDD VSS sg13g2_dlhq_1
-XLA1 A1_L   A1    LOPEN VDD VSS sg13g2_dlhq_1
-XLA2 A2_L   A2    LOPEN VDD VSS sg13g2_dlhq_1
-XLA3 A3_L   A3    LOPEN VDD VSS sg13g2_dlhq_1
-XLK0 DLY0_L DLY0  LOPEN VDD VSS sg13g2_dlhq_1
-XLK1 DLY1_L DLY1  LOPEN VDD VSS sg13g2_dlhq_1
-XLK2 DLY2_L DLY2  LOPEN VDD VSS sg13g2_dlhq_1
-XLK3 DLY3_L DLY3  LOPEN VDD VSS sg13g2_dlhq_1
-XLD0  DIN0_L DIN0  LOPEN VDD VSS sg13g2_dlhq_1
-XLD1  DIN1_L DIN1  LOPEN VDD VSS sg13g2_dlhq_1
-XLD2  DIN2_L DIN2  LOPEN VDD VSS sg13g2_dlhq_1
-XLD3  DIN3_L DIN3  LOPEN VDD VSS sg13g2_dlhq_1
-XLD4  DIN4_L DIN4  LOPEN VDD VSS sg13g2_dlhq_1
-XLD5  DIN5_L DIN5  LOPEN VDD VSS sg13g2_dlhq_1
-XLD6  DIN6_L DIN6  LOPEN VDD VSS sg13g2_dlhq_1
-XLD7  DIN7_L DIN7  LOPEN VDD VSS sg13g2_dlhq_1
-XLD8  DIN8_L DIN8  LOPEN VDD VSS sg13g2_dlhq_1
-XLD9  DIN9_L DIN9  LOPEN VDD VSS sg13g2_dlhq_1
-XLD10 DIN10_L DIN10 LOPEN VDD VSS sg13g2_dlhq_1
-XLD11 DIN11_L DIN11 LOPEN VDD VSS sg13g2_dlhq_1
-XLD12 DIN12_L DIN12 LOPEN VDD VSS sg13g2_dlhq_1
-XLD13 DIN13_L DIN13 LOPEN VDD VSS sg13g2_dlhq_1
-XLD14 DIN14_L DIN14 LOPEN VDD VSS sg13g2_dlhq_1
-XLD15 DIN15_L DIN15 LOPEN VDD VSS sg13g2_dlhq_1
+* hold delay
+* The controller's outputs change 0.13 ns after its clock at the fast corner,
+* which at fs, 0.9 V raced the shutting latches and let the next address
+* through. A delay cell in front of every latch takes the race out, at the
+* cost of setup time that the half period leaves to spare.
+XHREN   REN_H   REN   VDD VSS sg13g2_dlygate4sd3_1
+XHWEN   WEN_H   WEN   VDD VSS sg13g2_dlygate4sd3_1
+XHA0    A0_H    A0    VDD VSS sg13g2_dlygate4sd3_1
+XHA1    A1_H    A1    VDD VSS sg13g2_dlygate4sd3_1
+XHA2    A2_H    A2    VDD VSS sg13g2_dlygate4sd3_1
+XHA3    A3_H    A3    VDD VSS sg13g2_dlygate4sd3_1
+XHDLY0  DLY0_H  DLY0  VDD VSS sg13g2_dlygate4sd3_1
+XHDLY1  DLY1_H  DLY1  VDD VSS sg13g2_dlygate4sd3_1
+XHDLY2  DLY2_H  DLY2  VDD VSS sg13g2_dlygate4sd3_1
+XHDLY3  DLY3_H  DLY3  VDD VSS sg13g2_dlygate4sd3_1
+XHDIN0  DIN0_H  DIN0  VDD VSS sg13g2_dlygate4sd3_1
+XHDIN1  DIN1_H  DIN1  VDD VSS sg13g2_dlygate4sd3_1
+XHDIN2  DIN2_H  DIN2  VDD VSS sg13g2_dlygate4sd3_1
+XHDIN3  DIN3_H  DIN3  VDD VSS sg13g2_dlygate4sd3_1
+XHDIN4  DIN4_H  DIN4  VDD VSS sg13g2_dlygate4sd3_1
+XHDIN5  DIN5_H  DIN5  VDD VSS sg13g2_dlygate4sd3_1
+XHDIN6  DIN6_H  DIN6  VDD VSS sg13g2_dlygate4sd3_1
+XHDIN7  DIN7_H  DIN7  VDD VSS sg13g2_dlygate4sd3_1
+XHDIN8  DIN8_H  DIN8  VDD VSS sg13g2_dlygate4sd3_1
+XHDIN9  DIN9_H  DIN9  VDD VSS sg13g2_dlygate4sd3_1
+XHDIN10 DIN10_H DIN10 VDD VSS sg13g2_dlygate4sd3_1
+XHDIN11 DIN11_H DIN11 VDD VSS sg13g2_dlygate4sd3_1
+XHDIN12 DIN12_H DIN12 VDD VSS sg13g2_dlygate4sd3_1
+XHDIN13 DIN13_H DIN13 VDD VSS sg13g2_dlygate4sd3_1
+XHDIN14 DIN14_H DIN14 VDD VSS sg13g2_dlygate4sd3_1
+XHDIN15 DIN15_H DIN15 VDD VSS sg13g2_dlygate4sd3_1
+
+* latches
+XLRE  REN_L   REN_H   LOPEN VDD VSS sg13g2_dlhq_1
+XLWE  WEN_L   WEN_H   LOPEN VDD VSS sg13g2_dlhq_1
+XLA0  A0_L    A0_H    LOPEN VDD VSS sg13g2_dlhq_1
+XLA1  A1_L    A1_H    LOPEN VDD VSS sg13g2_dlhq_1
+XLA2  A2_L    A2_H    LOPEN VDD VSS sg13g2_dlhq_1
+XLA3  A3_L    A3_H    LOPEN VDD VSS sg13g2_dlhq_1
+XLK0  DLY0_L  DLY0_H  LOPEN VDD VSS sg13g2_dlhq_1
+XLK1  DLY1_L  DLY1_H  LOPEN VDD VSS sg13g2_dlhq_1
+XLK2  DLY2_L  DLY2_H  LOPEN VDD VSS sg13g2_dlhq_1
+XLK3  DLY3_L  DLY3_H  LOPEN VDD VSS sg13g2_dlhq_1
+XLD0  DIN0_L  DIN0_H  LOPEN VDD VSS sg13g2_dlhq_1
+XLD1  DIN1_L  DIN1_H  LOPEN VDD VSS sg13g2_dlhq_1
+XLD2  DIN2_L  DIN2_H  LOPEN VDD VSS sg13g2_dlhq_1
+XLD3  DIN3_L  DIN3_H  LOPEN VDD VSS sg13g2_dlhq_1
+XLD4  DIN4_L  DIN4_H  LOPEN VDD VSS sg13g2_dlhq_1
+XLD5  DIN5_L  DIN5_H  LOPEN VDD VSS sg13g2_dlhq_1
+XLD6  DIN6_L  DIN6_H  LOPEN VDD VSS sg13g2_dlhq_1
+XLD7  DIN7_L  DIN7_H  LOPEN VDD VSS sg13g2_dlhq_1
+XLD8  DIN8_L  DIN8_H  LOPEN VDD VSS sg13g2_dlhq_1
+XLD9  DIN9_L  DIN9_H  LOPEN VDD VSS sg13g2_dlhq_1
+XLD10 DIN10_L DIN10_H LOPEN VDD VSS sg13g2_dlhq_1
+XLD11 DIN11_L DIN11_H LOPEN VDD VSS sg13g2_dlhq_1
+XLD12 DIN12_L DIN12_H LOPEN VDD VSS sg13g2_dlhq_1
+XLD13 DIN13_L DIN13_H LOPEN VDD VSS sg13g2_dlhq_1
+XLD14 DIN14_L DIN14_H LOPEN VDD VSS sg13g2_dlhq_1
+XLD15 DIN15_L DIN15_H LOPEN VDD VSS sg13g2_dlhq_1
 
 * ----------------------------------------------------------------------------
 * Phase control
