@@ -145,6 +145,10 @@ adout [dout15 dout14 dout13 dout12 dout11 dout10 dout9 dout8
 * ----------------------------------------------------------------------------
 * Run
 * ----------------------------------------------------------------------------
+* At the default relative tolerance the ss_cold run stopped on a tiny
+* timestep 42 ns in, so this bench keeps 1e-4.
+.option reltol=1e-4
+
 * The driver ends the run with done, at rising edge 150 at the latest, and
 * prints pattern_errors, lock_cycles, calibration_fail and locked_code.
 * macro_post.tcl reads macro.data for read access and power.

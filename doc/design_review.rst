@@ -73,7 +73,9 @@ A run listed as open is on the pending list of the sign-off configuration.
        the input latches.
      - medium
      - The cosim output delay is the fast corner's clock to output of a kit
-       flip-flop, and the latches shut through one gate from CLK.
+       flip-flop. The latches shut through one gate and a buffer from CLK,
+       and a delay cell in front of each latch takes up the race, which
+       the macro bench showed at fs_hot before the cells were added.
      - Macro bench at ff_hot. The controller's flow with a minimum output
        delay is open.
    * - 8

@@ -12,7 +12,9 @@ Cause
   the macro bench took 14,276 Newton iterations at 24 ms each.
 
 Fix
-  The step is capped at 1 ns, the deck restores trtol to 7 with
-  ``set xtrtol=7``, and the relative tolerance is the default 1e-3, with the
-  node shunt of the timestep note. The same ten cycles then took 6,292
-  iterations and 151 s of CPU, including the operating point.
+  The step is capped at 1 ns and the deck restores trtol to 7 with
+  ``set xtrtol=7``. At the default relative tolerance of 1e-3 the same ten
+  cycles then took 6,292 iterations and 151 s of CPU, including the
+  operating point, but the ss_cold run stopped on a tiny timestep (see the
+  timestep note), so the macro deck keeps 1e-4, at about 1,200 iterations
+  for each cycle. The CPU time of the typical run is in the README.

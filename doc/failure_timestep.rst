@@ -19,3 +19,9 @@ Fix
   and read the calibration words as with a tolerance of 1e-4, with DOUT
   crossing 0.04 ns later. KLU was dropped, because it still stopped the
   slow-corner macro run at 45 ns.
+
+The macro bench at ss_cold still stopped on a tiny timestep 42 ns into the
+run with the default tolerance of 1e-3 and the new input delay cells,
+before the first request. The same deck at 1e-4 ran through the first
+120 ns, so the macro deck sets its own relative tolerance of 1e-4, at about
+twice the CPU time of each cycle.
