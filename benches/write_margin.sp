@@ -44,6 +44,10 @@ Vwblb   wblb 0    PWL(0 {vdd}  {swap} {vdd}  {swap+edge} 0)
 * Q starts high
 .ic v(xcell.q)={vdd} v(xcell.qb)=0
 
+* At the default relative tolerance about one sample in 200 stopped on a
+* tiny timestep at the flip, so this bench keeps 1e-4.
+.option reltol=1e-4
+
 .control
 set num_threads=1
 

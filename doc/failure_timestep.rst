@@ -25,3 +25,11 @@ run with the default tolerance of 1e-3 and the new input delay cells,
 before the first request. The same deck at 1e-4 ran through the first
 120 ns, so the macro deck sets its own relative tolerance of 1e-4, at about
 twice the CPU time of each cycle.
+
+The write-margin bench stopped the same way at the regenerative flip of
+the cell in one sample of 200 at ff_hot, sf_cold and fs_hot (0.9 V) with
+the default tolerance. At 1e-4 with gear integration and a 10 ns step
+every sample at 0.9 V ran through at all five corners, and one sample at
+ss_cold and 0.8 V (a stretch row) still stopped. A 5 ns step, and
+trapezoidal integration, each left one other sample at fs_hot and 0.9 V
+stopped, so the bench keeps gear, 1e-4 and 10 ns.

@@ -28,13 +28,42 @@ the low phase before the access that needs them, and are otherwise parked
 ## 2. Results
 
 The table below holds the figures of this revision. Every figure is from
-the schematic with estimated wire loads, and names the run that made it.
-No column is drawn yet, so no figure is extracted, and the model is not
-built yet.
+the schematic with estimated wire loads. No column is drawn yet, so no
+figure is extracted, and the model is not built yet. Run A is `signoff run
+signoff/hilrow.toml` on revision 13c3bf5, whose circuits and benches differ from this one only
+in the simulator tolerance of the macro and write-margin benches (1e-3
+there, 1e-4 here). Run B is `signoff sim signoff/hilrow.toml macro` at the
+corner named, with the macro deck of this revision. Run C is `signoff sim
+signoff/hilrow.toml write_margin` at each corner, where run A lost one
+sample in 200 at ff_hot, sf_cold and fs_hot to the simulator. Margins are
+over 200 fixed-seed mismatch samples at 0.9 V.
 
 | Figure | Specification | Value | Source | Run |
 |---|---|---|---|---|
-RESULTS_TABLE
+| Pattern errors, tt | 0 | 0 | schematic | A |
+| Pattern errors, ff_hot, fs_hot, sf_cold | 0 | 0, 0, 0 | schematic | A |
+| Pattern errors, ss_cold | 0 | 0 | schematic | B |
+| Cycles from reset to lock, every corner run | at most 80 | 10 | schematic | A |
+| Locked code, every corner run | none | 1 | schematic | A |
+| Read access, tt, 1.2 V | none | 1.309 ns | schematic | B |
+| Read access, fs_hot, 0.9 V | at most 8 ns (extracted) | 2.733 ns | schematic | A |
+| Read access, sf_cold, 0.9 V | at most 8 ns (extracted) | 3.136 ns | schematic | A |
+| Read access, ss_cold, 0.9 V | at most 8 ns (extracted) | 4.416 ns | schematic | B |
+| Read access, ss_cold, 1.2 V, 85 C (stretch) | under 4 ns | 1.677 ns | schematic | B |
+| Average power, tt, 50 MHz | at most 200 uW | 128.9 uW | schematic | B |
+| Hold margin, mean less 4 sigma, worst corner (ff_hot) | at least 60 mV | 293.2 mV | schematic | A |
+| Write margin, mean less 4 sigma, tt and ss_cold | at least 100 mV | 268.3 and 202.9 mV | schematic | A |
+| Write margin, least of ff_hot, sf_cold, fs_hot over 200 samples | at least 100 mV (mean less 4 sigma) | 221.8 mV (least sample, sf_cold) | schematic | C |
+| Cell standby leakage, ff, 1.3 V, 85 C | at most 2 nA | 0.778 nA | schematic | A |
+| Periphery standby leakage, ff, 1.3 V, 85 C | reported | 1.47 uA | schematic | A |
+| Least fall-sequence step, ss_cold and ff_hot | none (budget 0.2 ns) | 0.604 and 0.276 ns | schematic | `make fall-sequence` |
+
+The typical macro run of run B took 56 minutes of CPU for 80 cycles, with
+139,758 transient iterations, about 1,750 for each cycle, at the relative
+tolerance of 1e-4 that the ss_cold run needs. At 1e-3 (run A) it took
+26.4 minutes and 60,457 iterations. Both exceed nothing in the sign-off
+limit of 90 minutes a run, but the first is over the plan's budget
+of 45 minutes and is listed as pending.
 
 Rows that are not met yet, and parts that are not built yet, are listed
 with their reasons in `signoff/pending`.
