@@ -61,9 +61,9 @@ over 200 fixed-seed mismatch samples at 0.9 V.
 The typical macro run of run B took 56 minutes of CPU for 80 cycles, with
 139,758 transient iterations, about 1,750 for each cycle, at the relative
 tolerance of 1e-4 that the ss_cold run needs. At 1e-3 (run A) it took
-26.4 minutes and 60,457 iterations. Both exceed nothing in the sign-off
-limit of 90 minutes a run, but the first is over the plan's budget
-of 45 minutes and is listed as pending.
+26.4 minutes and 60,457 iterations. Both are within the sign-off limit of
+90 minutes a run, but the first is over the plan's budget of 45 minutes
+and is listed as pending.
 
 Rows that are not met yet, and parts that are not built yet, are listed
 with their reasons in `signoff/pending`.
