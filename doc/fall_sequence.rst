@@ -10,7 +10,11 @@ reads word 0 at code 15, where SAE ends latest. It is run by
 ``make fall-sequence`` at ss_cold and ff_hot, outside CI, and was also run at
 the typical corner. Each step is measured at half the supply, from the
 later of the events before it. The figures below are from those three runs
-of the schematic core in this revision.
+of the schematic core, made before the input delay cells were added in
+front of the latches. With the cells in place the typical run gives a
+least step of 0.313 ns and the same correct read. Runs at ss_cold and
+ff_hot with the starting cell states held gave least steps of 0.604 ns
+and 0.276 ns.
 
 .. list-table::
    :header-rows: 1
