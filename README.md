@@ -56,7 +56,7 @@ over 200 fixed-seed mismatch samples at 0.9 V.
 | Write margin, least of ff_hot, sf_cold, fs_hot over 200 samples | at least 100 mV (mean less 4 sigma) | 221.8 mV (least sample, sf_cold) | schematic | C |
 | Cell standby leakage, ff, 1.3 V, 85 C | at most 2 nA | 0.778 nA | schematic | A |
 | Periphery standby leakage, ff, 1.3 V, 85 C | reported | 1.47 uA | schematic | A |
-| Least fall-sequence step, ss_cold and ff_hot | none (budget 0.2 ns) | 0.604 and 0.276 ns | schematic | `make fall-sequence`, run before the input delay cells were added (doc/fall_sequence.rst) |
+| Least fall-sequence step, ss_cold and ff_hot | none (budget 0.2 ns) | 0.604 and 0.276 ns | schematic | `make fall-sequence`, run before the input delay cells were added (see Fall-sequence bench runs) |
 
 The typical macro run of run B took 56 minutes of CPU for 80 cycles, with
 139,758 transient iterations, about 1,750 for each cycle, at the relative
