@@ -47,7 +47,6 @@ test:
 	tests/logic/run.sh
 	tclsh tests/macro_post.test
 	tclsh tests/leakage_state.test
-	$(MAKE) $(COSIM)
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  signoff run $$config || exit 1; \

@@ -12,8 +12,8 @@
 * ----------------------------------------------------------------------------
 * CLKP gates the wordlines. D1 ends WDE, D2 ends the read phase that gates
 * SAE, and D3 reopens the input latches, each one delay cell after the last.
-* The latches shut straight from CLK so that the rising edge reaches them
-* through one gate only, which keeps their hold time short.
+* The latches shut straight from CLK, through a NOR gate and its buffer
+* only, which keeps their hold time short.
 
 XCKP CLKP CLK  VDD VSS sg13g2_buf_2
 XD1  D1   CLKP VDD VSS sg13g2_dlygate4sd3_1

@@ -105,15 +105,10 @@ cosim_case late  +first_pass=14 pattern_errors == 0   calibration_fail == 0 \
 # ----------------------------------------------------------------------------
 # Shared library and ngspice smoke deck
 # ----------------------------------------------------------------------------
-# vlnggen exits with 0 on failure and names its output after a .v source
-# only, so the library is checked for and renamed.
+# The library is built by the Makefile's own rule, which checks for it.
 
 status=0
-mkdir -p build/cosim
-(cd build/cosim && ngspice vlnggen -- --top-module hilrow_macro_cosim \
-  ../../rtl/hilrow_controller.sv ../../benches/hilrow_macro_driver.sv \
-  ../../benches/hilrow_macro_cosim.sv) > "$build/vlnggen.log" 2>&1
-mv build/cosim/.so build/hilrow_macro_cosim.so || status=1
+make -s cosim > "$build/vlnggen.log" 2>&1 || status=1
 result "cosim library" $status
 
 status=0
