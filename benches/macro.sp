@@ -10,11 +10,18 @@ Hilrow macro bench, calibration and pattern on transistors
 * corner (0.13 ns with the 20 ps DAC ramp), so the input latches see their
 * real hold margin. Kit buffers on the bench's own supply then give the core
 * real edges.
+*
+* request_delay = 9.8n instead puts every request and data bit at the core
+* pins with the fall of CLK (10 ps before it at ss_cold), the latest arrival
+* that Hilrow's timing allows: requests valid at the fall of CLK before the
+* access. The late-request row runs so.
 
+.param request_delay=0.12n
 .model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 .model to_analog  dac_bridge out_low=0 out_high={vdd} out_undef=0 input_load=1f
 +                            t_rise=20p t_fall=20p
-.model cosim      d_cosim    simulation="$ROOT/build/hilrow_macro_cosim.so" delay=0.12n
+.model cosim      d_cosim    simulation="$ROOT/build/hilrow_macro_cosim.so"
++                            delay={request_delay}
 
 * ----------------------------------------------------------------------------
 * Supplies
@@ -145,9 +152,14 @@ adout [dout15 dout14 dout13 dout12 dout11 dout10 dout9 dout8
 * ----------------------------------------------------------------------------
 * Run
 * ----------------------------------------------------------------------------
-* At the default relative tolerance the ss_cold run stopped on a tiny
-* timestep 42 ns in, so this bench keeps 1e-4.
-.option reltol=1e-4
+* At the default absolute current tolerance of 1 pA the ss_cold run stopped
+* on a tiny timestep 42 ns in, where the fall of D2 pushes the floating
+* stack node of the SAE gate below ground. 100 pA lets Newton converge
+* there at the relative tolerance of 1e-3, and is far below any current
+* that a figure of this bench reads. KLU factors the matrix in about a
+* millisecond an iteration, where SPARSE took 3 ms at ss_cold and 11 ms
+* at sf_cold; both give the same figures.
+.option abstol=1e-10 klu
 
 * The driver ends the run with done, at rising edge 150 at the latest, and
 * prints pattern_errors, lock_cycles, calibration_fail and locked_code.

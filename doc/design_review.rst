@@ -112,10 +112,13 @@ A run listed as open is on the pending list of the sign-off configuration.
      - A request that arrives with ordinary setup to the rising edge leaves
        the bitlines uncharged, because precharge waits for the request.
      - high
-     - The user port's requests are specified valid at the fall of CLK. A
-       maximum output delay for the controller and a macro run with the
-       latest arrival are still to come.
-     - Open: macro run with late requests, controller flow constraint.
+     - The user port's requests are specified valid at the fall of CLK.
+       The macro bench's request_delay parameter brings every request to
+       the core pins with the fall of CLK. A maximum output delay for the
+       controller is still to come.
+     - Row function_late_request of the project's configuration: the macro
+       bench at ss_cold with requests at the fall of CLK. Open: the
+       controller flow's maximum output delay.
    * - 13
      - With no minimum guard step, a slower cell outside words 0 to 3 can
        fail after calibration has passed.

@@ -16,5 +16,16 @@ Fix
   ``set xtrtol=7``. At the default relative tolerance of 1e-3 the same ten
   cycles then took 6,292 iterations and 151 s of CPU, including the
   operating point, but the ss_cold run stopped on a tiny timestep (see the
-  timestep note), so the macro deck keeps 1e-4, at about 1,200 iterations
-  for each cycle. The CPU time of the typical run is in the README.
+  timestep note), so the macro deck kept 1e-4, at about 1,750 iterations
+  for each cycle and 56 minutes of CPU for the typical run.
+
+A second fix
+  The stop at ss_cold is now met with an absolute current tolerance of
+  100 pA at the relative tolerance of 1e-3 (see the timestep note), about
+  750 iterations for each cycle. With SPARSE, five to seven runs side by
+  side then took 34 to 40 minutes of CPU each, but 51 minutes at sf_cold,
+  whose matrix ordering costs 11 ms of factoring an iteration against
+  3 ms at ss_cold. KLU factors in about 1 ms at every corner. With KLU the
+  six corner runs and the late-request run, seven side by side, took 27 to
+  30 minutes of CPU each, with the same figures as SPARSE to the last
+  printed digit. The CPU time of the sign-off run is in the README.

@@ -21,10 +21,34 @@ Fix
   slow-corner macro run at 45 ns.
 
 The macro bench at ss_cold still stopped on a tiny timestep 42 ns into the
-run with the default tolerance of 1e-3 and the new input delay cells,
-before the first request. The same deck at 1e-4 ran through the first
-120 ns, so the macro deck sets its own relative tolerance of 1e-4, at about
-twice the CPU time of each cycle.
+run with the default tolerances and the new input delay cells, before the
+first request. A relative tolerance of 1e-4 ran it through, at about twice
+the iterations of each cycle: 56 minutes of CPU for the typical run. The
+CI run of that revision ended after 92 minutes with the spec check failed.
+The part of its output on record does not name the item; the six macro
+runs at that cost reaching the 90-minute limit of a run is the likely
+cause.
+
+Cause
+  The stop follows the fall of D2, the second delay cell of the fall
+  sequence. With CLKP and RD low, the stack node between the NMOS
+  transistors of the SAE gate (an o21ai) floats, and D2's edge couples it
+  to -0.17 V in one step. Newton then failed to meet the default absolute
+  current tolerance of 1 pA there, at any step size.
+
+Fix
+  The macro deck sets an absolute current tolerance of 100 pA and keeps the
+  relative tolerance of 1e-3. The same 60 ns at ss_cold then ran through,
+  as it did with 1e-5 V and 10 pA, while 50 iterations a step,
+  trapezoidal integration, and a relative tolerance of 2e-3 with trtol 3
+  each still stopped between 42 and 46 ns. The run of the whole pattern took 60,036
+  transient iterations at tt, about 750 for each cycle, and 34 minutes of
+  CPU with five runs side by side. At ss_cold the read access is 4.588 ns,
+  against 4.461 ns at a relative tolerance of 3e-4 and 4.416 ns at 1e-4:
+  the looser tolerance reads about 4% late there, and 2% at tt (1.340 ns
+  against 1.309 ns). Pattern errors and the locked code did not change.
+  With the new tolerance KLU also ran all six corner runs through, and the
+  macro deck uses it again, for its speed (see the CPU-time note).
 
 The write-margin bench stopped the same way at the regenerative flip of
 the cell in one sample of 200 at ff_hot, sf_cold and fs_hot (0.9 V) with
