@@ -179,7 +179,7 @@ save clk_core mark busy bad done cal_done cal_fail
 + vcore#branch varray#branch
 stop when v(done) > 0.85
 tran 0.1n 3020n 0 1n
-rusage totaltime traniter
+rusage traniter
 set wr_singlescale
 set wr_vecnames
 wrdata macro.data clk_core mark busy bad done cal_done cal_fail

@@ -29,41 +29,43 @@ the low phase before the access that needs them, and are otherwise parked
 
 The table below holds the figures of this revision. Every figure is from
 the schematic with estimated wire loads. No column is drawn yet, so no
-figure is extracted, and the model is not built yet. Run A is `signoff run
-signoff/hilrow.toml` on revision 13c3bf5, whose circuits and benches differ from this one only
-in the simulator tolerance of the macro and write-margin benches (1e-3
-there, 1e-4 here). Run B is `signoff sim signoff/hilrow.toml macro` at the
-corner named, with the macro deck of this revision. Run C is `signoff sim
-signoff/hilrow.toml write_margin` at each corner, where run A lost one
-sample in 200 at ff_hot, sf_cold and fs_hot to the simulator. Margins are
-over 200 fixed-seed mismatch samples at 0.9 V.
+figure is extracted, and the model is not built yet. Run A is `.ci/run`,
+which ends in `signoff run signoff/hilrow.toml`, on a fresh clone of
+revision 99216bb with an empty HOME. That revision differs from this one
+only in this read-me and in one keyword of the macro deck's `rusage` line
+(`totaltime`, which printed nothing). Margins are over 200 fixed-seed
+mismatch samples at 0.9 V.
 
 | Figure | Specification | Value | Source | Run |
 |---|---|---|---|---|
 | Pattern errors, tt | 0 | 0 | schematic | A |
-| Pattern errors, ff_hot, fs_hot, sf_cold | 0 | 0, 0, 0 | schematic | A |
-| Pattern errors, ss_cold | 0 | 0 | schematic | B |
+| Pattern errors, ss_cold, ff_hot, fs_hot, sf_cold | 0 | 0, 0, 0, 0 | schematic | A |
+| Pattern errors, ss_cold, requests at the fall of CLK | 0 (project row) | 0 | schematic | A |
 | Cycles from reset to lock, every corner run | at most 80 | 10 | schematic | A |
 | Locked code, every corner run | none | 1 | schematic | A |
-| Read access, tt, 1.2 V | none | 1.309 ns | schematic | B |
+| Read access, tt, 1.2 V | none | 1.340 ns | schematic | A |
 | Read access, fs_hot, 0.9 V | at most 8 ns (extracted) | 2.733 ns | schematic | A |
 | Read access, sf_cold, 0.9 V | at most 8 ns (extracted) | 3.136 ns | schematic | A |
-| Read access, ss_cold, 0.9 V | at most 8 ns (extracted) | 4.416 ns | schematic | B |
-| Read access, ss_cold, 1.2 V, 85 C (stretch) | under 4 ns | 1.677 ns | schematic | B |
-| Average power, tt, 50 MHz | at most 200 uW | 128.9 uW | schematic | B |
+| Read access, ss_cold, 0.9 V | at most 8 ns (extracted) | 4.588 ns | schematic | A |
+| Read access, ss_cold, 1.2 V, 85 C (stretch) | under 4 ns | 1.718 ns | schematic | A |
+| Average power, tt, 50 MHz | at most 200 uW | 129.1 uW | schematic | A |
 | Hold margin, mean less 4 sigma, worst corner (ff_hot) | at least 60 mV | 293.2 mV | schematic | A |
-| Write margin, mean less 4 sigma, tt and ss_cold | at least 100 mV | 268.3 and 202.9 mV | schematic | A |
-| Write margin, least of ff_hot, sf_cold, fs_hot over 200 samples | at least 100 mV (mean less 4 sigma) | 221.8 mV (least sample, sf_cold) | schematic | C |
+| Write margin, mean less 4 sigma, worst corner (sf_cold) | at least 100 mV | 201.9 mV | schematic | A |
+| Write margin, ss_cold, 0.8 V (stretch) | at least 100 mV | not measured: sample 199 of 200 stops on a tiny timestep | schematic | A |
 | Cell standby leakage, ff, 1.3 V, 85 C | at most 2 nA | 0.778 nA | schematic | A |
 | Periphery standby leakage, ff, 1.3 V, 85 C | reported | 1.47 uA | schematic | A |
 | Least fall-sequence step, ss_cold and ff_hot | none (budget 0.2 ns) | 0.604 and 0.276 ns | schematic | `make fall-sequence`, run before the input delay cells were added (see Fall-sequence bench runs) |
 
-The typical macro run of run B took 56 minutes of CPU for 80 cycles, with
-139,758 transient iterations, about 1,750 for each cycle, at the relative
-tolerance of 1e-4 that the ss_cold run needs. At 1e-3 (run A) it took
-26.4 minutes and 60,457 iterations. Both are within the sign-off limit of
-90 minutes a run, but the first is over the plan's budget of 45 minutes
-and is listed as pending.
+The macro deck runs at a relative tolerance of 1e-3 with a 100 pA current
+tolerance and KLU (see the timestep and CPU-time notes in `doc/`). At
+ss_cold this reads 4% later than a run at 1e-4 (4.416 ns, a `signoff sim`
+run of the previous deck), so the table's read access is on the slow
+side. In run A the seven macro runs ran side by side, one core each. The
+typical run took 29 minutes (1,738 s from deck to data file) for about 80
+cycles, with 60,036 transient iterations, about 750 for each cycle. The
+longest, with late requests at ss_cold, took 30 minutes and 62,624
+iterations. The plan's budget is 45 minutes a run, and the sign-off
+limit 90. The whole of run A took 43 minutes on this machine's 8 cores.
 
 Rows that are not met yet, and parts that are not built yet, are listed
 with their reasons in `signoff/pending`.
@@ -96,7 +98,11 @@ Both precharges wait for the latches to open.
 Because precharge starts only when the request has passed the open latches,
 REN, WEN, A, DIN and DLY must be valid at the fall of CLK before the access
 (half a period of setup), for the user port too. They must be held for the
-input latches' hold time after the rising edge.
+input latches' hold time after the rising edge. The row
+function_late_request runs the macro bench at ss_cold with every request
+and data bit reaching the core pins with the fall of CLK, and reads the
+whole pattern without error (run A). The controller's maximum output delay,
+which must keep its own requests within this, waits for its flow.
 
 | Parameter | Value |
 |---|---|
