@@ -23,9 +23,10 @@ A second fix
   The stop at ss_cold is now met with an absolute current tolerance of
   100 pA at the relative tolerance of 1e-3 (see the timestep note), about
   750 iterations for each cycle. With SPARSE, five to seven runs side by
-  side then took 34 to 40 minutes of CPU each, but 51 minutes at sf_cold,
+  side then took 34 to 43 minutes of CPU each, but 51 minutes at sf_cold,
   whose matrix ordering costs 11 ms of factoring an iteration against
-  3 ms at ss_cold. KLU factors in about 1 ms at every corner. With KLU the
-  six corner runs and the late-request run, seven side by side, took 27 to
-  30 minutes of CPU each, with the same figures as SPARSE to the last
-  printed digit. The CPU time of the sign-off run is in the README.
+  3 ms at ss_cold. KLU factored in about 1 ms at tt, ss_cold and sf_cold,
+  the three corners timed. With KLU the six corner runs and the
+  late-request run, seven side by side, took 27 to 30 minutes of CPU each,
+  with the same figures as SPARSE to the last printed digit. The time of
+  each macro run in the sign-off run is in the README.
