@@ -158,7 +158,7 @@ adout [dout15 dout14 dout13 dout12 dout11 dout10 dout9 dout8
 * there at the relative tolerance of 1e-3, and is far below any current
 * that a figure of this bench reads. KLU factors the matrix in about a
 * millisecond an iteration, where SPARSE took 3 ms at ss_cold and 11 ms
-* at sf_cold; both give the same figures.
+* at sf_cold; read access agreed within 0.1 ps and power within 0.1%.
 .option abstol=1e-10 klu
 
 * The driver ends the run with done, at rising edge 150 at the latest, and

@@ -28,5 +28,6 @@ A second fix
   3 ms at ss_cold. KLU factored in about 1 ms at tt, ss_cold and sf_cold,
   the three corners timed. With KLU the six corner runs and the
   late-request run, seven side by side, took 27 to 30 minutes of CPU each,
-  with the same figures as SPARSE to the last printed digit. The time of
+  with the same pattern errors, lock cycles and locked code as SPARSE,
+  read access within 0.1 ps and power within 0.1%. The time of
   each macro run in the sign-off run is in the README.

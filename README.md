@@ -32,8 +32,8 @@ the schematic with estimated wire loads. No column is drawn yet, so no
 figure is extracted, and the model is not built yet. Run A is `.ci/run`,
 which ends in `signoff run signoff/hilrow.toml`, on a fresh clone of
 revision 99216bb with an empty HOME. That revision differs from this one
-only in this read-me and in one keyword of the macro deck's `rusage` line
-(`totaltime`, which printed nothing). Margins are over 200 fixed-seed
+only in this read-me, in comments and notes, and in one keyword of the
+macro deck's `rusage` line (`totaltime`, which printed nothing). Margins are over 200 fixed-seed
 mismatch samples at 0.9 V.
 
 | Figure | Specification | Value | Source | Run |
