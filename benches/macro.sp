@@ -152,13 +152,10 @@ adout [dout15 dout14 dout13 dout12 dout11 dout10 dout9 dout8
 * ----------------------------------------------------------------------------
 * Run
 * ----------------------------------------------------------------------------
-* At the default absolute current tolerance of 1 pA the ss_cold run stopped
-* on a tiny timestep 42 ns in, where the fall of D2 pushes the floating
-* stack node of the SAE gate below ground. 100 pA lets Newton converge
-* there at the relative tolerance of 1e-3, and is far below any current
-* that a figure of this bench reads. KLU factors the matrix in about a
-* millisecond an iteration, where SPARSE took 3 ms at ss_cold and 11 ms
-* at sf_cold; read access agreed within 0.1 ps and power within 0.1%.
+* A 100 pA current tolerance lets Newton converge where the fall of D2
+* pushes the floating stack node of the SAE gate below ground, and KLU
+* factors fastest. The notes "Transient stops on a tiny timestep" and
+* "Macro bench slower than its CPU budget" give the runs.
 .option abstol=1e-10 klu
 
 * The driver ends the run with done, at rising edge 150 at the latest, and

@@ -19,6 +19,11 @@ Fix
   timestep note), so the macro deck kept 1e-4, at about 1,750 iterations
   for each cycle and 56 minutes of CPU for the typical run.
 
+The runs behind the figures below are ngspice runs, one thread each, of
+the macro deck that `signoff sim` wrote for revision 104d791, with only
+its option line changed. The final figures are those of run A in the
+README.
+
 A second fix
   The stop at ss_cold is now met with an absolute current tolerance of
   100 pA at the relative tolerance of 1e-3 (see the timestep note), about

@@ -20,6 +20,11 @@ Fix
   crossing 0.04 ns later. KLU was dropped, because it still stopped the
   slow-corner macro run at 45 ns.
 
+The runs behind the figures below are ngspice runs, one thread each, of
+the macro deck that `signoff sim` wrote for revision 104d791, with only
+its option line changed. The final figures are those of run A in the
+README.
+
 The macro bench at ss_cold still stopped on a tiny timestep 42 ns into the
 run with the default tolerances and the new input delay cells, before the
 first request. A relative tolerance of 1e-4 ran it through, at about twice
@@ -41,14 +46,13 @@ Fix
   relative tolerance of 1e-3. The same 60 ns at ss_cold then ran through,
   as it did with 1e-5 V and 10 pA, while 50 iterations a step,
   trapezoidal integration, and a relative tolerance of 2e-3 with trtol 3
-  each still stopped between 42 and 46 ns. The run of the whole pattern took 60,036
-  transient iterations at tt, about 750 for each cycle, and 34 minutes of
-  CPU with five runs side by side. At ss_cold the read access is 4.588 ns,
+  each still stopped between 42 and 46 ns. The CPU time that this saves is
+  in the CPU-time note. At ss_cold the read access is 4.588 ns,
   against 4.461 ns at a relative tolerance of 3e-4 and 4.416 ns at 1e-4:
   the looser tolerance reads about 4% late there, and 2% at tt (1.340 ns
   against 1.309 ns). Pattern errors and the locked code did not change.
-  With the new tolerance KLU also ran all six corner runs through, and the
-  macro deck uses it again, for its speed (see the CPU-time note).
+  With the new tolerance KLU also ran all seven macro runs through, and
+  the macro deck uses it again.
 
 The write-margin bench stopped the same way at the regenerative flip of
 the cell in one sample of 200 at ff_hot, sf_cold and fs_hot (0.9 V) with
