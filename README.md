@@ -31,9 +31,8 @@ The table below holds the figures of this revision. Every figure is from
 the schematic with estimated wire loads. No column is drawn yet, so no
 figure is extracted, and the model is not built yet. Run A is `.ci/run`,
 which ends in `signoff run signoff/hilrow.toml`, on a fresh clone of
-revision 99216bb with an empty HOME. That revision differs from this one
-only in this read-me, in comments and notes, and in one keyword of the
-macro deck's `rusage` line (`totaltime`, which printed nothing). Margins are over 200 fixed-seed
+revision 866bcf3 with an empty HOME. That revision differs from this one
+only in this read-me. Margins are over 200 fixed-seed
 mismatch samples at 0.9 V.
 
 | Figure | Specification | Value | Source | Run |
@@ -61,11 +60,10 @@ tolerance and KLU (see the timestep and CPU-time notes in `doc/`). At
 ss_cold this reads 4% later than a run at 1e-4 (4.416 ns, a `signoff sim`
 run of the previous deck), so the table's read access is on the slow
 side. In run A the seven macro runs ran side by side, one core each. The
-typical run took 29 minutes (1,738 s from deck to data file) for about 80
+typical run took 25 minutes (1,487 s from deck to data file) for about 80
 cycles, with 60,036 transient iterations, about 750 for each cycle. The
-longest, with late requests at ss_cold, took 30 minutes and 62,624
-iterations. The plan's budget is 45 minutes a run, and the sign-off
-limit 90. The whole of run A took 43 minutes on this machine's 8 cores.
+longest, at ss_cold, took 25 minutes (1,521 s) and 61,513 iterations. The plan's budget is 45 minutes a run, and the sign-off
+limit 90. The whole of run A took 38 minutes on this machine's 8 cores.
 
 Rows that are not met yet, and parts that are not built yet, are listed
 with their reasons in `signoff/pending`.
