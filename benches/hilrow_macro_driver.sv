@@ -21,11 +21,18 @@ module hilrow_macro_driver (
   output logic        done
 );
 
-  localparam integer STEPS   = 64;
-  localparam integer READS   = 32;
-  localparam integer RUN_END = 150;
+  // Steps after lock: the pattern, one idle edge, then the address pass. The
+  // run ends at edge 4c + 85 for locked code c (125 at code 10, 149 when
+  // calibration fails), so RUN_END only cuts a run that never locks.
+  localparam integer STEPS         = 64;
+  localparam integer ADDRESS_START = STEPS + 1;
+  localparam integer ADDRESS_STEPS = 10;
+  localparam integer ADDRESS_END   = ADDRESS_START + ADDRESS_STEPS;
+  localparam integer READS         = 32 + ADDRESS_STEPS / 2;
+  localparam integer RUN_END       = 150;
+  localparam integer PROGRESS      = 10;
 
-  integer      edges, released_edges, lock_cycles, step, tail;
+  integer      edges, released_edges, lock_cycles, step;
   integer      checked, errors;
   logic        locked;
   logic        step_read;
@@ -35,6 +42,10 @@ module hilrow_macro_driver (
   // read pipeline, issued and one edge old
   logic        issued_read, pending_read;
   logic [15:0] issued_data, pending_data;
+
+  // DOUT held since the last checked read
+  logic        holding;
+  logic [15:0] held;
 
   initial begin
     rst_n          = 1'b0;
@@ -50,7 +61,6 @@ module hilrow_macro_driver (
     released_edges = 0;
     lock_cycles    = 0;
     step           = 0;
-    tail           = 0;
     checked        = 0;
     errors         = 0;
     locked         = 1'b0;
@@ -58,6 +68,8 @@ module hilrow_macro_driver (
     pending_read   = 1'b0;
     issued_data    = '0;
     pending_data   = '0;
+    holding        = 1'b0;
+    held           = '0;
   end
 
   // --------------------------------------------------------------------------
@@ -93,6 +105,32 @@ module hilrow_macro_driver (
   endfunction
 
   // --------------------------------------------------------------------------
+  // Address pass
+  // --------------------------------------------------------------------------
+  // W0 W1 W2 W4 W8 R0 R1 R2 R4 R8, with data unique to each word, so a word
+  // that shares its cells with another through a dead or stuck address bit
+  // reads the other's data. The pattern's last read leaves 0x5555 on DOUT,
+  // and the first write of 0xAAAA moves every bit of a DOUT that follows a
+  // write.
+
+  function automatic logic [20:0] address_access(input integer index);
+    logic [2:0]  slot;
+    logic [3:0]  addr;
+    logic [15:0] data;
+
+    slot = 3'(index % 5);
+    addr = (slot == 3'd0) ? 4'd0 : 4'(1 << (slot - 3'd1));
+    case (slot)
+      3'd0:    data = 16'hAAAA;
+      3'd1:    data = 16'h3333;
+      3'd2:    data = 16'hCCCC;
+      3'd3:    data = 16'h0F0F;
+      default: data = 16'hF0F0;
+    endcase
+    return {index >= 5, addr, data};
+  endfunction
+
+  // --------------------------------------------------------------------------
   // Reset, pattern and checks
   // --------------------------------------------------------------------------
 
@@ -100,7 +138,7 @@ module hilrow_macro_driver (
     if (!done) begin
       edges = edges + 1;
 
-      // reset and lock
+      // reset, released at a rising edge, and lock
       if (rst_n)
         released_edges = released_edges + 1;
       if (edges == 2)
@@ -112,7 +150,10 @@ module hilrow_macro_driver (
       if (cal_fail)
         bad <= 1'b1;
 
-      // check the read issued two edges ago
+      // The read issued two edges ago is due now, and its result may have
+      // appeared only since the last edge. At every other edge from the
+      // first checked read on, DOUT must still hold, and each moved bit is
+      // counted once.
       if (pending_read) begin
         checked = checked + 1;
         for (integer bit_index = 0; bit_index < 16; bit_index++)
@@ -120,35 +161,53 @@ module hilrow_macro_driver (
             errors = errors + 1;
             bad   <= 1'b1;
           end
+        holding = 1'b1;
+        held    = u_dout;
+      end else if (holding) begin
+        for (integer bit_index = 0; bit_index < 16; bit_index++)
+          if (u_dout[bit_index] !== held[bit_index]) begin
+            errors = errors + 1;
+            bad   <= 1'b1;
+          end
+        held = u_dout;
       end
       pending_read = issued_read;
       pending_data = issued_data;
 
-      // issue
+      // The idle step between the pattern and the address pass keeps the
+      // inputs steady up to the rise that closes the power window, which
+      // would otherwise hold the latches and bitline precharge of a write.
       issued_read = 1'b0;
-      if (locked && step < STEPS) begin
+      u_ren <= 1'b0;
+      u_wen <= 1'b0;
+      mark  <= 1'b0;
+      busy  <= 1'b0;
+      if (locked && step < STEPS)
         {step_read, step_addr, step_data} = access(step);
+      else if (locked && step >= ADDRESS_START && step < ADDRESS_END)
+        {step_read, step_addr, step_data} = address_access(step - ADDRESS_START);
+      if (locked && step < ADDRESS_END && step != STEPS) begin
         u_ren       <= step_read;
         u_wen       <= !step_read;
         u_addr      <= step_addr;
-        mark        <= step_read;
-        busy        <= 1'b1;
+        mark        <= step_read && step < STEPS;
+        busy        <= step < STEPS;
         if (!step_read)
           u_din     <= step_data;
         issued_read = step_read;
         issued_data = step_data;
-        step        = step + 1;
-      end else begin
-        u_ren <= 1'b0;
-        u_wen <= 1'b0;
-        mark  <= 1'b0;
-        busy  <= 1'b0;
-        if (step == STEPS)
-          tail = tail + 1;
+      end
+      if (locked && step < ADDRESS_END)
+        step = step + 1;
+
+      // progress
+      if (edges % PROGRESS == 0) begin
+        $display("macro bench: cycle %0d of at most %0d", edges, RUN_END);
+        $fflush;
       end
 
       // report
-      if (tail == 5 || edges == RUN_END) begin
+      if (checked == READS || edges == RUN_END) begin
         errors = errors + 16 * (READS - checked);
         if (!locked)
           lock_cycles = edges;

@@ -126,7 +126,39 @@ let failures = failures + miss(s, 1)
 meas tran s find v(din1) at=1515n
 let failures = failures + miss(s, 1)
 
-* end of run
+* edge 137, idle between the pattern and the address pass
+meas tran s find v(wen)  at=2735n
+let failures = failures + miss(s, 0)
+meas tran s find v(ren)  at=2735n
+let failures = failures + miss(s, 0)
+
+* edge 139, address pass write of 0x3333 to word 1
+meas tran s find v(wen)  at=2775n
+let failures = failures + miss(s, 1)
+meas tran s find v(busy) at=2775n
+let failures = failures + miss(s, 0)
+meas tran s find v(a0)   at=2775n
+let failures = failures + miss(s, 1)
+meas tran s find v(a1)   at=2775n
+let failures = failures + miss(s, 0)
+meas tran s find v(din1) at=2775n
+let failures = failures + miss(s, 1)
+meas tran s find v(din15) at=2775n
+let failures = failures + miss(s, 0)
+
+* edge 144, address pass read of word 1
+meas tran s find v(ren)  at=2875n
+let failures = failures + miss(s, 1)
+meas tran s find v(mark) at=2875n
+let failures = failures + miss(s, 0)
+meas tran s find v(busy) at=2875n
+let failures = failures + miss(s, 0)
+meas tran s find v(a0)   at=2875n
+let failures = failures + miss(s, 1)
+
+* end of run, at edge 149
+meas tran s find v(done) at=2955n
+let failures = failures + miss(s, 0)
 meas tran s find v(done) at=3005n
 let failures = failures + miss(s, 1)
 meas tran s find v(busy) at=3005n

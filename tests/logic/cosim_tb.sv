@@ -11,7 +11,9 @@ module cosim_tb;
   wire  [15:0] core_dout, dout;
   wire  [31:0] drive;
   integer      edges = 0, marks = 0, busy_edges = 0, failures = 0;
+  integer      idle_edges = 0, address_edges = 0, pattern_only_errors = -1;
   logic [20:0] order [0:63];
+  logic [20:0] address_order [0:9];
 
   always #10 clk = ~clk;
 
@@ -47,6 +49,12 @@ module cosim_tb;
           count++;
         end
       end
+
+    for (integer slot = 0; slot < 10; slot++)
+      address_order[slot] = {slot >= 5, 4'(slot % 5 == 0 ? 0 : 1 << (slot % 5 - 1)),
+                             slot % 5 == 0 ? 16'hAAAA : slot % 5 == 1 ? 16'h3333 :
+                             slot % 5 == 2 ? 16'hCCCC : slot % 5 == 3 ? 16'h0F0F :
+                                             16'hF0F0};
   end
 
   // --------------------------------------------------------------------------
@@ -73,7 +81,38 @@ module cosim_tb;
     end
     if (drive[27])
       busy_edges++;
+
+    // address pass after one idle edge, with mark and busy low
+    if (busy_edges == 64 && !drive[27]) begin
+      if (drive[0] || drive[1]) begin
+        if (idle_edges != 1 || address_edges >= 10 ||
+            drive[0] !== address_order[address_edges][20] ||
+            drive[1] !== !address_order[address_edges][20] ||
+            drive[5:2] !== address_order[address_edges][19:16] ||
+            (drive[1] && drive[21:6] !== address_order[address_edges][15:0])) begin
+          failures++;
+          $display("FAIL address access %0d after %0d idle edges is ren=%b wen=%b addr=%0d din=%h",
+                   address_edges, idle_edges, drive[0], drive[1], drive[5:2], drive[21:6]);
+        end
+        address_edges++;
+      end else if (address_edges == 0) begin
+        idle_edges++;
+      end
+    end
   end
+
+  // Errors up to the first edge after the pattern, before the address pass
+  // and the hold of DOUT through its writes can add any
+  always @(negedge clk)
+    if (busy_edges == 64 && idle_edges == 1 && pattern_only_errors < 0)
+      pattern_only_errors = dut.driver.errors;
+
+  // reset released at a rising edge
+  always @(posedge dut.rst_n)
+    if (clk !== 1'b1) begin
+      failures++;
+      $display("FAIL rst_n released with the clock low");
+    end
 
   initial begin
     if ($test$plusargs("dead"))
@@ -89,15 +128,18 @@ module cosim_tb;
       $display("FAIL done at edge %0d", dut.driver.edges);
     end
     repeat (10) @(posedge clk);
-    if (drive[30] && (marks != 32 || busy_edges != 64)) begin
+    if (drive[30] && (marks != 32 || busy_edges != 64 || address_edges != 10)) begin
       failures++;
-      $display("FAIL %0d marked reads and %0d busy edges", marks, busy_edges);
+      $display("FAIL %0d marked reads, %0d busy edges and %0d address accesses",
+               marks, busy_edges, address_edges);
     end
     if (drive[28] !== (dut.driver.errors != 0 || drive[31])) begin
       failures++;
       $display("FAIL bad flag %b", drive[28]);
     end
 
+    $display("run_edges = %0d", dut.driver.edges);
+    $display("errors_before_address_pass = %0d", pattern_only_errors);
     $display("failures = %0d", failures);
     if (failures != 0)
       $fatal(1, "cosim testbench failed");

@@ -74,7 +74,13 @@ result "controller testbench" $status
 # Cosim top in Icarus
 # ----------------------------------------------------------------------------
 # A dead core floats DOUT, a stuck controller never raises cal_done, and a
-# good core first passes at code 4 or at code 14.
+# good core first passes at code 4, 9 or 14. The run ends at edge 4c + 85
+# for locked code c. DOUT moving 0.1 ns after the sampling edge or 0.1 ns
+# before the check is legal. A core that drops one address bit or lets the
+# write data through to DOUT must fail. Dropping A1, A2 or A3 keeps the
+# checkerboard parity, so the pattern alone passes and only the address pass
+# sees it. The write data through to DOUT moves 32 bits at the turn between
+# the two passes and 64 more in the address pass.
 
 status=0
 iverilog -g2012 -Wall -Wno-timescale -o "$build/cosim_tb.vvp" \
@@ -93,14 +99,32 @@ cosim_case() {
   result "cosim $name" $status
 }
 
-cosim_case dead  +dead          pattern_errors == 512 calibration_fail == 1 \
-                                locked_code    == 15
-cosim_case stuck +stuck         pattern_errors == 512 calibration_fail == 1 \
-                                lock_cycles    == 150
-cosim_case good  +first_pass=4  pattern_errors == 0   calibration_fail == 0 \
-                                lock_cycles    '<=' 80 locked_code == 5
-cosim_case late  +first_pass=14 pattern_errors == 0   calibration_fail == 0 \
-                                lock_cycles    '<=' 80 locked_code == 15
+cosim_case dead   +dead            pattern_errors == 592 calibration_fail == 1 \
+                                   locked_code    == 15  run_edges        == 149
+cosim_case stuck  +stuck           pattern_errors == 592 calibration_fail == 1 \
+                                   lock_cycles    == 150 run_edges        == 150
+cosim_case good   +first_pass=4    pattern_errors == 0   calibration_fail == 0 \
+                                   lock_cycles    '<=' 80 locked_code == 5 \
+                                   run_edges      == 105
+cosim_case code10 +first_pass=9    pattern_errors == 0   calibration_fail == 0 \
+                                   lock_cycles    == 46  locked_code      == 10 \
+                                   run_edges      == 125
+cosim_case late   +first_pass=14   pattern_errors == 0   calibration_fail == 0 \
+                                   lock_cycles    '<=' 80 locked_code == 15 \
+                                   run_edges      == 145
+cosim_case early_dout +access_ns=0.1  pattern_errors == 0 calibration_fail == 0
+cosim_case late_dout  +access_ns=19.9 pattern_errors == 0 calibration_fail == 0
+
+cosim_case alias_a0 +alias_bit=0   pattern_errors '>=' 1 calibration_fail == 1
+cosim_case alias_a1 +alias_bit=1   pattern_errors '>=' 1 calibration_fail == 1 \
+                                   errors_before_address_pass == 0
+cosim_case alias_a2 +alias_bit=2   pattern_errors '>=' 1 calibration_fail == 0 \
+                                   locked_code == 5 errors_before_address_pass == 0
+cosim_case alias_a3 +alias_bit=3   pattern_errors '>=' 1 calibration_fail == 0 \
+                                   locked_code == 5 errors_before_address_pass == 0
+cosim_case dout_on_write +dout_on_write \
+                                   pattern_errors == 96  calibration_fail == 0 \
+                                   locked_code == 5 errors_before_address_pass == 32
 
 # ----------------------------------------------------------------------------
 # Shared library and ngspice smoke deck
@@ -117,7 +141,7 @@ ngspice -b tests/logic/cosim_smoke.sp > "$log" 2>&1 || status=1
 if grep -i error "$log" | grep -v '^pattern_errors = ' >&2; then
   status=1
 fi
-expect "$log" pattern_errors     == 256  || status=1
+expect "$log" pattern_errors     == 296  || status=1
 expect "$log" lock_cycles        == 70   || status=1
 expect "$log" calibration_fail   == 1    || status=1
 expect "$log" locked_code        == 15   || status=1
