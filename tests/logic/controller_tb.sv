@@ -37,6 +37,12 @@ module controller_tb;
     end
   endtask
 
+  // The input latches are open in the low phase, so the controller may move
+  // its requests only at a rising edge from the release of rst_n on.
+  always @(c_ren, c_wen, c_addr, c_din, c_dly)
+    if (rst_n && !cal_done && clk !== 1'b1)
+      expect_true(1'b0, $sformatf("request changed with the clock low at %0t", $time));
+
   // --------------------------------------------------------------------------
   // One calibration
   // --------------------------------------------------------------------------
@@ -59,8 +65,8 @@ module controller_tb;
     expect_true(^{c_ren, c_wen, c_addr, c_din, c_dly, cal_done, cal_fail, cal_code} !== 1'bx,
                 "output unknown in reset");
     expect_true(!c_ren && !c_wen && !cal_done && !cal_fail, "reset values");
-    repeat (2) @(negedge clk);
-    rst_n = 1'b1;
+    repeat (2) @(posedge clk);
+    rst_n <= 1'b1;
 
     // request seen by the core at each edge
     edges = 0;
