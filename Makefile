@@ -6,7 +6,7 @@ CONFIG  := signoff/hilrow.toml
 COSIM   := build/hilrow_macro_cosim.so
 SOURCES := rtl/hilrow_controller.sv benches/hilrow_macro_driver.sv benches/hilrow_macro_cosim.sv
 
-.PHONY: all macro cosim test fall-sequence clean
+.PHONY: all macro cosim test fall-sequence guard-step crossings clean
 
 all: macro
 
@@ -38,6 +38,24 @@ macro: $(COSIM)
 fall-sequence:
 	signoff sim $(CONFIG) fall_sequence --corner ss_cold
 	signoff sim $(CONFIG) fall_sequence --corner ff_hot
+
+# ----------------------------------------------------------------------------
+# Guard step, 50 mismatch samples of the read path at every corner
+# ----------------------------------------------------------------------------
+
+CORNERS := tt,ss_cold,ff_hot,sf_cold,fs_hot
+
+guard-step:
+	signoff sim $(CONFIG) read_path --corner $(CORNERS) --samples 50 \
+	  --out build/guard_step
+
+# ----------------------------------------------------------------------------
+# Corner crossings outside the locked corners
+# ----------------------------------------------------------------------------
+
+crossings:
+	signoff sim benches/crossings.toml butterfly write_margin read_path \
+	  fall_sequence --out build/crossings
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

@@ -39,6 +39,7 @@ XBOD odd  odd_s  vdd_bench 0 sg13g2_buf_4
 * Core
 * ----------------------------------------------------------------------------
 
+.include cells/hilrow_sense_timing.sp
 .include cells/hilrow_column.sp
 .include cells/hilrow_core.sp
 .include benches/power_up_state.inc
@@ -90,8 +91,8 @@ XC15 dout15 0 cparasitic c=20f
 
 .control
 set num_threads=1
-save clk vdd_bench xcore.wwl1 xcore.wde xcore.lopen xcore.wpch_b xcore.rwl0 xcore.rwlr
-+ xcore.sen_n xcore.sae xcore.pch_b
+save clk vdd_bench xcore.wwl1 xcore.wde xcore.lopen xcore.wpch_b xcore.rwl0 xcore.xtim.rwlr
++ xcore.xtim.sen_n xcore.sae xcore.pch_b
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7
 + dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
 tran 0.1n 75n
@@ -102,8 +103,8 @@ meas tran t_wde   when v(xcore.wde)=$&half    fall=1 td=39n
 meas tran t_wopen when v(xcore.lopen)=$&half  rise=1 td=40n
 meas tran t_wpch  when v(xcore.wpch_b)=$&half fall=1 td=40n
 meas tran t_rwl   when v(xcore.rwl0)=$&half   fall=1 td=59n
-meas tran t_rwlr  when v(xcore.rwlr)=$&half   fall=1 td=59n
-meas tran t_gate  when v(xcore.sen_n)=$&half  rise=1 td=59n
+meas tran t_rwlr  when v(xcore.xtim.rwlr)=$&half   fall=1 td=59n
+meas tran t_gate  when v(xcore.xtim.sen_n)=$&half  rise=1 td=59n
 meas tran t_ropen when v(xcore.lopen)=$&half  rise=1 td=60n
 meas tran t_pch   when v(xcore.pch_b)=$&half  fall=1 td=60n
 

@@ -18,7 +18,8 @@ module hilrow_macro_cosim (
   logic [15:0] c_din;
   logic        cal_done, cal_fail;
   logic [3:0]  cal_code;
-  logic        mark, busy, bad, done;
+  logic        mark, busy, late, bad, done;
+  logic [25:0] requests, late_requests;
 
   assign clk = sense[0];
 
@@ -33,10 +34,19 @@ module hilrow_macro_cosim (
     .clk, .rst_n,
     .u_ren, .u_wen, .u_addr, .u_din, .u_dout,
     .cal_done, .cal_fail, .cal_code,
-    .mark, .busy, .bad, .done
+    .mark, .busy, .late, .bad, .done
   );
 
+  // late requests
+  // In the address pass each request is passed on at the fall of CLK before
+  // the edge that samples it, its latest arrival, so precharge and decode
+  // have the least time.
+  assign requests = {c_dly, c_din, c_addr, c_wen, c_ren};
+
+  always @(negedge clk)
+    late_requests <= requests;
+
   assign drive = {cal_fail, cal_done, done, bad, busy, mark,
-                  c_dly, c_din, c_addr, c_wen, c_ren};
+                  late ? late_requests : requests};
 
 endmodule

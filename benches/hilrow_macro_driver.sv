@@ -17,11 +17,13 @@ module hilrow_macro_driver (
 
   output logic        mark,
   output logic        busy,
+  output logic        late,
   output logic        bad,
   output logic        done
 );
 
-  // Steps after lock: the pattern, one idle edge, then the address pass. The
+  // Steps after lock: the pattern, one idle edge, then the address pass,
+  // whose requests reach the core with the fall of CLK (see late). The
   // run ends at edge 4c + 85 for locked code c (125 at code 10, 149 when
   // calibration fails), so RUN_END only cuts a run that never locks.
   localparam integer STEPS         = 64;
@@ -55,6 +57,7 @@ module hilrow_macro_driver (
     u_din          = '0;
     mark           = 1'b0;
     busy           = 1'b0;
+    late           = 1'b0;
     bad            = 1'b0;
     done           = 1'b0;
     edges          = 0;
@@ -182,6 +185,7 @@ module hilrow_macro_driver (
       u_wen <= 1'b0;
       mark  <= 1'b0;
       busy  <= 1'b0;
+      late  <= 1'b0;
       if (locked && step < STEPS)
         {step_read, step_addr, step_data} = access(step);
       else if (locked && step >= ADDRESS_START && step < ADDRESS_END)
@@ -192,6 +196,7 @@ module hilrow_macro_driver (
         u_addr      <= step_addr;
         mark        <= step_read && step < STEPS;
         busy        <= step < STEPS;
+        late        <= step >= ADDRESS_START;
         if (!step_read)
           u_din     <= step_data;
         issued_read = step_read;
@@ -217,6 +222,7 @@ module hilrow_macro_driver (
         u_wen <= 1'b0;
         mark  <= 1'b0;
         busy  <= 1'b0;
+        late  <= 1'b0;
         done  <= 1'b1;
         $display("pattern_errors = %0d", errors);
         $display("lock_cycles = %0d", lock_cycles);

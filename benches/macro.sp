@@ -11,10 +11,9 @@ Hilrow macro bench, calibration and pattern on transistors
 * real hold margin. Kit buffers on the bench's own supply then give the core
 * real edges.
 *
-* request_delay = 9.8n instead puts every request and data bit at the core
-* pins with the fall of CLK (10 ps before it at ss_cold), the latest arrival
-* that Hilrow's timing allows: requests valid at the fall of CLK before the
-* access. The late-request row runs so.
+* In the address pass the bench wrapper passes each request on at the fall
+* of CLK instead, so it reaches the core pins just after the fall, later
+* than the setup that Hilrow's timing allows.
 
 .param request_delay=0.12n
 .model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
@@ -98,6 +97,7 @@ XBdin15 din15 din15_b vdd_bench 0 sg13g2_buf_1
 * Core
 * ----------------------------------------------------------------------------
 
+.include cells/hilrow_sense_timing.sp
 .include cells/hilrow_column.sp
 .include cells/hilrow_core.sp
 

@@ -44,9 +44,10 @@ Vwblb   wblb 0    PWL(0 {vdd}  {swap} {vdd}  {swap+edge} 0)
 * Q starts high
 .ic v(xcell.q)={vdd} v(xcell.qb)=0
 
-* At the default relative tolerance about one sample in 200 stopped on a
-* tiny timestep at the flip, so this bench keeps 1e-4.
-.option reltol=1e-4
+* Samples stopped on a tiny timestep at the flip at the default relative
+* tolerance, and one at ss_cold and 0.8 V still did at 1e-4 until the
+* current tolerance was set to 100 pA (see the timestep note).
+.option reltol=1e-4 abstol=1e-10
 
 .control
 set num_threads=1

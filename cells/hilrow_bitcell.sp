@@ -19,7 +19,8 @@ XPGQ  WBL  WWL Q  VSS sg13_lv_nmos w=0.40u l=0.13u ng=1
 XPGQB WBLB WWL QB VSS sg13_lv_nmos w=0.40u l=0.13u ng=1
 
 * read stack, driver on Q
-* 0.4 um pulls a 20 fF RBL down 0.6 V in under 1 ns at ss, 0.9 V
+* 0.4 um brings a 20 fF RBL to the sense trip about 1 ns after RWL at ss,
+* 0.9 V, -20 C
 XRD  RS  Q   VSS VSS sg13_lv_nmos w=0.40u l=0.13u ng=1
 XRA  RBL RWL RS  VSS sg13_lv_nmos w=0.40u l=0.13u ng=1
 .ends hilrow_bitcell

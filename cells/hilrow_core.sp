@@ -8,21 +8,6 @@
 + VDD VDDA VSS
 
 * ----------------------------------------------------------------------------
-* Fall sequence
-* ----------------------------------------------------------------------------
-* CLKP gates the wordlines. D1 ends WDE, D2 ends the read phase that gates
-* SAE, and D3 reopens the input latches, each one delay cell after the last.
-* The latches shut straight from CLK, through a NOR gate and its buffer
-* only, which keeps their hold time short.
-
-XCKP CLKP CLK  VDD VSS sg13g2_buf_2
-XD1  D1   CLKP VDD VSS sg13g2_dlygate4sd3_1
-XD2  D2   D1   VDD VSS sg13g2_dlygate4sd3_1
-XD3  D3   D2   VDD VSS sg13g2_dlygate4sd3_1
-XLON LOPEN_N0 CLK D3 VDD VSS sg13g2_nor2_1
-XLOB LOPEN LOPEN_N0 VDD VSS sg13g2_buf_4
-
-* ----------------------------------------------------------------------------
 * Input latches
 * ----------------------------------------------------------------------------
 
@@ -87,45 +72,11 @@ XLD14 DIN14_L DIN14_H LOPEN VDD VSS sg13g2_dlhq_1
 XLD15 DIN15_L DIN15_H LOPEN VDD VSS sg13g2_dlhq_1
 
 * ----------------------------------------------------------------------------
-* Phase control
-* ----------------------------------------------------------------------------
-* WEN has priority, so a read phase needs REN without WEN. Both bitline
-* precharges wait for the latches to open, which follows the whole fall
-* sequence.
-
-XWEB WEN_B  WEN_L VDD VSS sg13g2_inv_1
-XRD  RD     REN_L WEN_B VDD VSS sg13g2_and2_1
-XPRK PARK   RD    VDD VSS sg13g2_inv_2
-XPCH PCH_B  LOPEN RD    VDD VSS sg13g2_nand2_2
-XWPC WPCH_B LOPEN WEN_L VDD VSS sg13g2_nand2_2
-
-* write enable rises with CLKP and falls with D1
-XWDN WDE_N  CLKP  D1 WEN_L VDD VSS sg13g2_o21ai_1
-XWDE WDE    WDE_N VDD VSS sg13g2_inv_4
-
-* replica wordline, one gate ahead of the read wordlines
-XRWR RWLR   RD    CLKP VDD VSS sg13g2_and2_1
-
-* ----------------------------------------------------------------------------
-* Sense timing
+* Phase control and sense timing
 * ----------------------------------------------------------------------------
 
-XREP RWLR PCH_B PARK REPL VDD VSS hilrow_replica
-XDLY REPL DLY0_L DLY1_L DLY2_L DLY3_L DLO VDD VSS hilrow_delay_line
-
-* pulse on the rising edge of the delay line
-* The starved output edge is squared up first, because a slow edge leaves
-* no overlap for the pulse gate. The delay cell sets the pulse width.
-XPW1 DLO_N  DLO    VDD VSS sg13g2_inv_1
-XPW2 DLO_S  DLO_N  VDD VSS sg13g2_inv_1
-XPW3 DLO_D  DLO_S  VDD VSS sg13g2_dlygate4sd3_1
-XPW4 DLO_DN DLO_D  VDD VSS sg13g2_inv_1
-XSPN SAEP_N DLO_S DLO_DN VDD VSS sg13g2_nand2_1
-
-* gate, read phase stretched to D2
-XSEN SEN_N CLKP D2 RD VDD VSS sg13g2_o21ai_1
-XSAE SAE0  SAEP_N SEN_N VDD VSS sg13g2_nor2_1
-XSAB SAE   SAE0 VDD VSS sg13g2_buf_4
+XTIM CLK REN_L WEN_L DLY0_L DLY1_L DLY2_L DLY3_L
++ CLKP LOPEN RD PCH_B PARK WPCH_B WDE SAE VDD VSS hilrow_sense_timing
 
 * ----------------------------------------------------------------------------
 * Decode
@@ -208,8 +159,8 @@ XCOL15 DIN15_L DOUT15
 * ----------------------------------------------------------------------------
 * Wire loads
 * ----------------------------------------------------------------------------
-* Wordlines and the replica wordline run 16 cells of 5 um on Metal1, and the
-* column controls run the width of the array.
+* Wordlines run 16 cells of 5 um on Metal1, and the column controls run
+* the width of the array.
 
 XWR0  RWL0  VSS cparasitic c=16f
 XWW0  WWL0  VSS cparasitic c=16f
@@ -243,8 +194,7 @@ XWR14 RWL14 VSS cparasitic c=16f
 XWW14 WWL14 VSS cparasitic c=16f
 XWR15 RWL15 VSS cparasitic c=16f
 XWW15 WWL15 VSS cparasitic c=16f
-XWRR  RWLR   VSS cparasitic c=16f
-XWPC  PCH_B  VSS cparasitic c=16f
+XWPB  PCH_B  VSS cparasitic c=16f
 XWPK  PARK   VSS cparasitic c=16f
 XWWP  WPCH_B VSS cparasitic c=16f
 XWWD  WDE    VSS cparasitic c=16f

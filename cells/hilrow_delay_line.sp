@@ -1,16 +1,48 @@
 * ============================================================================
-* hilrow_delay_line.sp    4-bit current-starved delay line
+* hilrow_delay_line.sp    4-bit delay line timed by a read stack
 * ============================================================================
-* Each stage is starved on both sides by a series stack whose devices have
-* binary lengths. A DLY bit of 0 shorts its device, so the stack length, and
-* with it the delay, grows about linearly with the code and never falls as
-* the code rises.
+* IN rising discharges X through a copy of the cell's read stack, and a
+* copy of the read sense detects the fall, so the delay line is a small
+* bitline of its own. Each DLY bit joins 1, 2, 4 or 8 unit capacitors to
+* X, and each unit adds one step, the read stack's discharge of it. The
+* delay is linear and monotonic in the code, follows the bitline's read
+* current over process, supply and temperature, and needs no bias network.
 
 .subckt hilrow_delay_line IN DLY0 DLY1 DLY2 DLY3 OUT VDD VSS
-XS0 IN N1  DLY0 DLY1 DLY2 DLY3 DLYB0 DLYB1 DLYB2 DLYB3 VDD VSS hilrow_delay_stage
-XS1 N1 N2  DLY0 DLY1 DLY2 DLY3 DLYB0 DLYB1 DLYB2 DLYB3 VDD VSS hilrow_delay_stage
-XS2 N2 N3  DLY0 DLY1 DLY2 DLY3 DLYB0 DLYB1 DLYB2 DLYB3 VDD VSS hilrow_delay_stage
-XS3 N3 OUT DLY0 DLY1 DLY2 DLY3 DLYB0 DLYB1 DLYB2 DLYB3 VDD VSS hilrow_delay_stage
+
+* charge while IN is low
+* restores code 15 in well under the low phase at ss, 0.9 V, -20 C
+XPC  X   IN  VDD VDD sg13_lv_pmos w=1.20u l=0.13u ng=1
+
+* read stack copy, access on IN and driver on
+XNA  X   IN  S0  VSS sg13_lv_nmos w=0.40u l=0.13u ng=1
+XND  S0  VDD VSS VSS sg13_lv_nmos w=0.40u l=0.13u ng=1
+
+* step capacitors, 21.7 fF a unit
+* MIM, so a step does not move with the swing of X. A unit takes 0.4 ns at
+* ss, 0.9 V, -20 C, above the extra time of a cell with 4 sigma less read
+* current, 0.32 ns there.
+XC1  T1  VSS cap_cmim w=3.80u l=3.80u
+XC2  T2  VSS cap_cmim w=3.80u l=7.60u
+XC4  T4  VSS cap_cmim w=7.60u l=7.60u
+XC8  T8  VSS cap_cmim w=7.60u l=15.20u
+
+* capacitor switches
+* PMOS alone, because X only swings from VDD down to the sense trip. Widths
+* scale with their capacitors, so every unit sees the same switch time
+* constant and the steps stay even at low codes.
+XP1  X   DLYB0 T1  VDD sg13_lv_pmos w=0.60u l=0.13u ng=1
+XP2  X   DLYB1 T2  VDD sg13_lv_pmos w=1.20u l=0.13u ng=1
+XP4  X   DLYB2 T4  VDD sg13_lv_pmos w=2.40u l=0.13u ng=1
+XP8  X   DLYB3 T8  VDD sg13_lv_pmos w=4.80u l=0.13u ng=1
+
+* idle capacitors held at VDD
+* A capacitor off the line would otherwise float, and it joins X at the
+* level X had at the code change.
+XH1  T1  DLY0  VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
+XH2  T2  DLY1  VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
+XH4  T4  DLY2  VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
+XH8  T8  DLY3  VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
 
 * code inverters
 XPB0 DLYB0 DLY0 VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1
@@ -21,33 +53,7 @@ XPB2 DLYB2 DLY2 VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1
 XNB2 DLYB2 DLY2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 XPB3 DLYB3 DLY3 VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1
 XNB3 DLYB3 DLY3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+
+* read sense copy
+XRS  X   OUT VDD VSS hilrow_read_sense
 .ends hilrow_delay_line
-
-.subckt hilrow_delay_stage A Y D0 D1 D2 D3 DB0 DB1 DB2 DB3 VDD VSS
-
-* inverter
-XPI Y  A   PS  VDD sg13_lv_pmos w=0.60u l=0.13u ng=1
-XNI Y  A   NS  VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
-
-* pull-down stack, unit length 0.13 um
-XNL0 NS  VDD N1  VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
-XNL1 N1  VDD N2  VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
-XNL2 N2  VDD N3  VSS sg13_lv_nmos w=0.30u l=0.26u ng=1
-XNL3 N3  VDD N4  VSS sg13_lv_nmos w=0.30u l=0.52u ng=1
-XNL4 N4  VDD VSS VSS sg13_lv_nmos w=0.30u l=1.04u ng=1
-XNS1 N1  DB0 N2  VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
-XNS2 N2  DB1 N3  VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
-XNS3 N3  DB2 N4  VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
-XNS4 N4  DB3 VSS VSS sg13_lv_nmos w=0.60u l=0.13u ng=1
-
-* pull-up stack, twice as wide for the weaker PMOS
-XPL0 PS  VSS P1  VDD sg13_lv_pmos w=0.60u l=0.13u ng=1
-XPL1 P1  VSS P2  VDD sg13_lv_pmos w=0.60u l=0.13u ng=1
-XPL2 P2  VSS P3  VDD sg13_lv_pmos w=0.60u l=0.26u ng=1
-XPL3 P3  VSS P4  VDD sg13_lv_pmos w=0.60u l=0.52u ng=1
-XPL4 P4  VSS VDD VDD sg13_lv_pmos w=0.60u l=1.04u ng=1
-XPS1 P1  D0  P2  VDD sg13_lv_pmos w=1.20u l=0.13u ng=1
-XPS2 P2  D1  P3  VDD sg13_lv_pmos w=1.20u l=0.13u ng=1
-XPS3 P3  D2  P4  VDD sg13_lv_pmos w=1.20u l=0.13u ng=1
-XPS4 P4  D3  VDD VDD sg13_lv_pmos w=1.20u l=0.13u ng=1
-.ends hilrow_delay_stage

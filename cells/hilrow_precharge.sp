@@ -8,6 +8,7 @@
 XPCH RBL  PCH_B VDD VDD sg13_lv_pmos w=0.60u l=0.13u ng=1
 
 * park
-* minimum size, since it only holds an already discharged line
+* Minimum size. It discharges a line left high by a read of 0, and has
+* until the next read's precharge to do so.
 XPRK RBL  PARK  VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 .ends hilrow_precharge

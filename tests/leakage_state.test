@@ -7,11 +7,19 @@ namespace import ::tcltest::*
 set root [file normalize [file join [file dirname [info script]] ..]]
 
 # ----------------------------------------------------------------------------
-# Copy with one cell flipped
+# Copy with two cells in the wrong state
 # ----------------------------------------------------------------------------
-# Cell 9 of column 5 starts with Q low, so its read driver is off and its
-# nodes end 1.3 V apart the wrong way round. The bench must count it and
+# Cell 9 of column 5 starts opposite to its data in both runs, so it ends
+# 1.3 V apart the wrong way round in each. Cell 4 of column 2 keeps a 1 in
+# the checkerboard run, where its data is 0. The bench must count both and
 # print no cell leakage.
+
+proc replace_state {text cell from to} {
+  if {[string first $from $text] < 0} {
+    error "state of $cell not found in leakage_state.inc"
+  }
+  return [string map [list $from $to] $text]
+}
 
 proc flipped_copy {} {
   global root
@@ -25,14 +33,19 @@ proc flipped_copy {} {
   set channel [open $name]
   set text [read $channel]
   close $channel
+
   set cell xcore.xcol5.xc9
-  set from ".ic v($cell.q)=\{vdd\} v($cell.qb)=0"
-  set to   ".ic v($cell.q)=0 v($cell.qb)=\{vdd\}"
-  if {[string first $from $text] < 0} {
-    error "state of $cell not found in leakage_state.inc"
-  }
+  set text [replace_state $text $cell \
+    ".ic v($cell.q)=\{vdd*(1-checkerboard)\} v($cell.qb)=\{vdd*checkerboard\}" \
+    ".ic v($cell.q)=\{vdd*checkerboard\} v($cell.qb)=\{vdd*(1-checkerboard)\}"]
+
+  set cell xcore.xcol2.xc4
+  set text [replace_state $text $cell \
+    ".ic v($cell.q)=\{vdd*(1-checkerboard)\} v($cell.qb)=\{vdd*checkerboard\}" \
+    ".ic v($cell.q)=\{vdd\} v($cell.qb)=0"]
+
   set channel [open $name w]
-  puts -nonewline $channel [string map [list $from $to] $text]
+  puts -nonewline $channel $text
   close $channel
   return $copy
 }
@@ -50,11 +63,20 @@ proc run_leakage {copy} {
   return $text
 }
 
-test flipped_cell_counted {one cell in the wrong state is counted} -body {
-  set log [run_leakage [flipped_copy]]
-  list [regexp -line {^leakage_state_errors = 1$} $log] \
-       [regexp -line {^cell_leakage_na = } $log]
-} -result {1 0}
+set log [run_leakage [flipped_copy]]
+
+test flipped_cell_counted {a cell opposite to its data is counted in both runs} -body {
+  list [regexp -line {^state_errors_ones = 1$} $log] \
+       [regexp -line {^leakage_state_errors = 3$} $log]
+} -result {1 1}
+
+test checkerboard_state_checked {a cell that missed its checkerboard data is counted} -body {
+  regexp -line {^state_errors_checkerboard = 2$} $log
+} -result 1
+
+test no_cell_figure {no cell leakage is printed} -body {
+  regexp -line {^cell_leakage(_ones|_checkerboard)?_na = } $log
+} -result 0
 
 set failed $::tcltest::numTests(Failed)
 file delete -force [file join [tcltest::temporaryDirectory] leakage_copy]

@@ -133,27 +133,31 @@ meas tran s find v(ren)  at=2735n
 let failures = failures + miss(s, 0)
 
 * edge 139, address pass write of 0x3333 to word 1
-meas tran s find v(wen)  at=2775n
-let failures = failures + miss(s, 1)
-meas tran s find v(busy) at=2775n
-let failures = failures + miss(s, 0)
+* Address pass requests move at the fall of CLK, so they are sampled 15 ns
+* after the edge, and 5 ns after it the write of word 0 still stands.
 meas tran s find v(a0)   at=2775n
-let failures = failures + miss(s, 1)
-meas tran s find v(a1)   at=2775n
 let failures = failures + miss(s, 0)
-meas tran s find v(din1) at=2775n
+meas tran s find v(wen)  at=2785n
 let failures = failures + miss(s, 1)
-meas tran s find v(din15) at=2775n
+meas tran s find v(busy) at=2785n
+let failures = failures + miss(s, 0)
+meas tran s find v(a0)   at=2785n
+let failures = failures + miss(s, 1)
+meas tran s find v(a1)   at=2785n
+let failures = failures + miss(s, 0)
+meas tran s find v(din1) at=2785n
+let failures = failures + miss(s, 1)
+meas tran s find v(din15) at=2785n
 let failures = failures + miss(s, 0)
 
 * edge 144, address pass read of word 1
-meas tran s find v(ren)  at=2875n
+meas tran s find v(ren)  at=2885n
 let failures = failures + miss(s, 1)
-meas tran s find v(mark) at=2875n
+meas tran s find v(mark) at=2885n
 let failures = failures + miss(s, 0)
-meas tran s find v(busy) at=2875n
+meas tran s find v(busy) at=2885n
 let failures = failures + miss(s, 0)
-meas tran s find v(a0)   at=2875n
+meas tran s find v(a0)   at=2885n
 let failures = failures + miss(s, 1)
 
 * end of run, at edge 149
