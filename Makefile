@@ -28,16 +28,24 @@ $(COSIM): $(SOURCES)
 # Macro bench at the typical corner
 # ----------------------------------------------------------------------------
 
+# signoff sim prints its figures at the end, so the driver's progress lines
+# are taken from the run log while it runs.
+
 macro: $(COSIM)
-	signoff sim $(CONFIG) macro --corner tt
+	signoff sim $(CONFIG) macro --corner tt --out build/macro & run=$$!; \
+	while kill -0 $$run 2>/dev/null; do \
+	  sleep 30; \
+	  grep -h 'macro bench: cycle' build/macro/spec/macro/tt/run.log 2>/dev/null | tail -n 1; \
+	done; \
+	wait $$run
 
 # ----------------------------------------------------------------------------
 # Fall sequence at the slow and fast ends
 # ----------------------------------------------------------------------------
 
 fall-sequence:
-	signoff sim $(CONFIG) fall_sequence --corner ss_cold
-	signoff sim $(CONFIG) fall_sequence --corner ff_hot
+	signoff sim $(CONFIG) fall_sequence --corner ss_cold,ff_hot \
+	  --out build/fall_sequence
 
 # ----------------------------------------------------------------------------
 # Guard step, 50 mismatch samples of the read path at every corner
@@ -47,7 +55,10 @@ CORNERS := tt,ss_cold,ff_hot,sf_cold,fs_hot
 
 guard-step:
 	signoff sim $(CONFIG) read_path --corner $(CORNERS) --samples 50 \
-	  --out build/guard_step
+	  --at sweep_codes=11 --out build/guard_step
+	tclsh benches/guard_step_summary.tcl build/guard_step \
+	  > build/guard_step/summary.txt || { cat build/guard_step/summary.txt; exit 1; }
+	cat build/guard_step/summary.txt
 
 # ----------------------------------------------------------------------------
 # Corner crossings outside the locked corners

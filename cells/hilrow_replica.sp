@@ -4,9 +4,10 @@
 .subckt hilrow_replica RWLR PCH_B PARK REPL VDD VSS
 
 * active stacks
-* Ten cells' worth of read current trip the replica sense in a tenth of a
+* Six cells' worth of read current trip the replica sense in a sixth of a
 * column's bitline time, so the lead over every column is mostly bitline
-* time.
+* time. Ten gave no more than 0.04 ns of lead, and the macro bench at
+* ss_cold then stopped on a tiny timestep.
 XRD0  RS0  VDD  VSS VSS sg13_lv_nmos w=0.40u l=0.13u ng=1
 XRA0  RBLR RWLR RS0  VSS sg13_lv_nmos w=0.40u l=0.13u ng=1
 XRD1  RS1  VDD  VSS VSS sg13_lv_nmos w=0.40u l=0.13u ng=1
@@ -19,16 +20,16 @@ XRD4  RS4  VDD  VSS VSS sg13_lv_nmos w=0.40u l=0.13u ng=1
 XRA4  RBLR RWLR RS4  VSS sg13_lv_nmos w=0.40u l=0.13u ng=1
 XRD5  RS5  VDD  VSS VSS sg13_lv_nmos w=0.40u l=0.13u ng=1
 XRA5  RBLR RWLR RS5  VSS sg13_lv_nmos w=0.40u l=0.13u ng=1
-XRD6  RS6  VDD  VSS VSS sg13_lv_nmos w=0.40u l=0.13u ng=1
-XRA6  RBLR RWLR RS6  VSS sg13_lv_nmos w=0.40u l=0.13u ng=1
-XRD7  RS7  VDD  VSS VSS sg13_lv_nmos w=0.40u l=0.13u ng=1
-XRA7  RBLR RWLR RS7  VSS sg13_lv_nmos w=0.40u l=0.13u ng=1
-XRD8  RS8  VDD  VSS VSS sg13_lv_nmos w=0.40u l=0.13u ng=1
-XRA8  RBLR RWLR RS8  VSS sg13_lv_nmos w=0.40u l=0.13u ng=1
-XRD9  RS9  VDD  VSS VSS sg13_lv_nmos w=0.40u l=0.13u ng=1
-XRA9  RBLR RWLR RS9  VSS sg13_lv_nmos w=0.40u l=0.13u ng=1
+XRD6  RS6  VSS  VSS VSS sg13_lv_nmos w=0.40u l=0.13u ng=1
+XRA6  RBLR VSS  RS6  VSS sg13_lv_nmos w=0.40u l=0.13u ng=1
+XRD7  RS7  VSS  VSS VSS sg13_lv_nmos w=0.40u l=0.13u ng=1
+XRA7  RBLR VSS  RS7  VSS sg13_lv_nmos w=0.40u l=0.13u ng=1
+XRD8  RS8  VSS  VSS VSS sg13_lv_nmos w=0.40u l=0.13u ng=1
+XRA8  RBLR VSS  RS8  VSS sg13_lv_nmos w=0.40u l=0.13u ng=1
+XRD9  RS9  VSS  VSS VSS sg13_lv_nmos w=0.40u l=0.13u ng=1
+XRA9  RBLR VSS  RS9  VSS sg13_lv_nmos w=0.40u l=0.13u ng=1
 
-* idle stacks, the load of the other 6 rows
+* idle stacks, the load of the other 10 rows
 XRD10 RS10 VSS  VSS VSS sg13_lv_nmos w=0.40u l=0.13u ng=1
 XRA10 RBLR VSS  RS10 VSS sg13_lv_nmos w=0.40u l=0.13u ng=1
 XRD11 RS11 VSS  VSS VSS sg13_lv_nmos w=0.40u l=0.13u ng=1

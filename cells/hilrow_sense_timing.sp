@@ -40,7 +40,7 @@ XWDE WDE    WDE_N VDD VSS sg13g2_inv_4
 * Replica and delay line
 * ----------------------------------------------------------------------------
 * The replica wordline is taken from CLK itself, four gate stages ahead of
-* the read wordlines, and the replica has ten active stacks. Together they
+* the read wordlines, and the replica has six active stacks. Together they
 * give the lead over every column that the fixed path and two steps need.
 
 XRWR RWLR   RD    CLK VDD VSS sg13g2_and2_2

@@ -76,8 +76,8 @@ A run listed as open is on the pending list of the sign-off configuration.
        flip-flop. The latches shut through one gate and a buffer from CLK,
        and a delay cell in front of each latch takes up the race, which
        the macro bench showed at fs_hot before the cells were added.
-     - Macro bench at ff_hot. The controller's flow with a minimum output
-       delay is open.
+     - Macro bench at every corner, fs_hot included. The controller's flow
+       with a minimum output delay is open.
    * - 8
      - The guard step wrapped from 15 to 0, and a failed calibration left
        DLY and cal_done undefined.
@@ -98,10 +98,11 @@ A run listed as open is on the pending list of the sign-off configuration.
      - A replica equal to a column made calibration lock at code 1 at every
        corner.
      - medium
-     - The replica has two active stacks, and its wordline is driven one
-       gate ahead of the read wordlines.
-     - Macro bench, which prints locked_code at every corner. The locked
-       code at typical is in the datasheet.
+     - The first fix, two active replica stacks and a replica wordline one
+       gate ahead of the read wordlines, did not work: code 0 still passed
+       and calibration locked code 1 at every corner. The fix that works
+       is that of finding 12.
+     - See finding 12.
    * - 11
      - The macro bench's CPU time was under-budgeted.
      - medium
@@ -109,31 +110,128 @@ A run listed as open is on the pending list of the sign-off configuration.
        the transient step is capped at 1 ns between events.
      - CPU time and iterations of the typical run, recorded in the README.
    * - 12
+     - The calibration never saw a failing code. Code 0 passed at every
+       corner, so the lock was code 1 and the read carried about 2 ns of
+       dead time at ss_cold.
+     - high
+     - The sense timing was rebuilt as one block, ``hilrow_sense_timing``.
+       The replica wordline is gated from CLK itself, four gate stages
+       ahead of the read wordlines, the replica has six active stacks, the
+       delay line is a small bitline discharged by a copy of the read
+       stack, and the column flip-flops capture on the rising edge of SAE.
+       Codes 0 and 1 now fail and the first pass is code 2 or 3 at every
+       corner.
+     - Rows locked_code_CORNER (3 to 10) on the macro bench and
+       read_path_first_code_CORNER (2 to 9) on the read-path bench, one of
+       each at every corner, run B.
+   * - 13
+     - One guard step of 3 sigma could not carry a cell with 4 sigma less
+       read current.
+     - high
+     - Each step of the delay line is one 21.7 fF unit discharged by the
+       read stack copy, so it scales with the bitline. At ss_cold a step is
+       0.39 ns or more at codes 2 to 10, against 0.32 ns of extra SENSE
+       time for a 4-sigma cell (58 mV on both read devices).
+     - Row read_path_zero_slack at every corner, with a cell of 66 mV more
+       threshold (4 sigma or more at every corner) in word 8, and the
+       10-sample mismatch rows at ss_cold, run B. ``make guard-step`` runs
+       50 samples at every corner (``doc/guard_step.rst``).
+   * - 14
+     - A read-path bench with its own wordline and SAE drivers would set
+       their skew and load itself and disagree with the macro.
+     - high
+     - The read-path bench instantiates the same ``hilrow_sense_timing``
+       and ``hilrow_row_decoder`` as the core, with the other columns'
+       gate loads on RWL, WWL, SAE and the column controls.
+     - Goals lock_agreement_CORNER: the macro's locked code equals the
+       bench's first passing code plus one at every corner, run B.
+   * - 15
+     - A code locked at one supply and temperature could fail at another.
+     - medium
+     - The delay line is discharged through a copy of the cell's read
+       stack, so its step follows the bitline over supply and temperature.
+     - Open: the model's shmoo with lock at each end of supply and
+       temperature waits for the model.
+   * - 16
+     - The pattern could not see a core that ignores an address bit.
+     - high
+     - The bench driver runs an address pass after both patterns, with
+       data unique to each word tested and with mark and busy low.
+     - Cosim cases alias_a0 to alias_a3 in ``tests/logic/run.sh``, each
+       of which must fail.
+   * - 17
+     - A DOUT that moved during writes passed the bench.
+     - medium
+     - The driver checks DOUT at every edge until the next read's result is
+       due, and the address pass writes data opposite to the last read.
+     - Cosim case dout_on_write in ``tests/logic/run.sh``, which must fail.
+   * - 18
+     - The cell leakage left out the current from the bitlines.
+     - medium
+     - The leakage bench adds the current into each cell's bitline
+       terminals, taken at the cells' side, and takes the worse of all ones
+       and the checkerboard.
+     - Row cell_leakage on the leakage bench at ff_hot, run B.
+   * - 19
+     - The read-path bench and the macro would not fit the CPU budget.
+     - medium
+     - CI runs the read-path bench once at every corner with the slow cell
+       and 10 samples at ss_cold with a shortened sweep. The 50-sample run
+       is ``make guard-step``. The late-request case is folded into every
+       macro run.
+     - CPU time of each run in the README, and the CPU minutes that
+       ``.ci/run`` prints.
+   * - 20
+     - A reset released in the low phase could change the requests while
+       the input latches are open.
+     - low
+     - rst_n is released at a rising edge, in the controller testbench and
+       in the macro bench driver.
+     - Controller testbench in ``tests/logic/run.sh``, which also fails if
+       a request moves with the clock low between the release and
+       cal_done.
+
+2. Findings from the design work
+================================
+
+The findings below came up during the design and are numbered apart from
+the review's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
      - A request that arrives with ordinary setup to the rising edge leaves
        the bitlines uncharged, because precharge waits for the request.
      - high
      - The user port's requests are specified valid at the fall of CLK.
-       The macro bench's request_delay parameter brings every request to
-       the core pins with the fall of CLK. A maximum output delay for the
-       controller is still to come.
-     - Row function_late_request of the project's configuration: the macro
-       bench at ss_cold with requests at the fall of CLK. Open: the
-       controller flow's maximum output delay.
-   * - 13
+       In the macro bench's address pass every request reaches the core
+       pins after the fall of CLK, later than the specification allows.
+       A maximum output delay for the controller is still to come.
+     - Rows function_typical and function_every_corner, whose pattern
+       errors include the address pass, run B. Open: the controller
+       flow's maximum output delay.
+   * - D2
      - With no minimum guard step, a slower cell outside words 0 to 3 can
        fail after calibration has passed.
      - medium
-     - The delay line's starving stacks grow in length with the code, so the
-       delay cannot fall as the code rises. A minimum step at every code and
-       corner is still to be budgeted.
-     - Open: delay step run with mismatch, macro case with a slow cell.
-   * - 14
+     - Each delay code adds capacitors to the delay line's node, so the
+       delay cannot fall as the code rises. The least step is budgeted
+       under finding 13.
+     - See finding 13.
+   * - D3
      - The read-access rows were judged on the schematic column.
      - medium
      - Both read-access rows are to come from the macro with the extracted
        column.
      - Open until the column is drawn.
-   * - 15
+   * - D4
      - Both precharges could start while a wordline was still high.
      - high
      - PCH_B and WPCH_B are gated by the signal that opens the input

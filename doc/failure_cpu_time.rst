@@ -8,31 +8,33 @@ driver's done flag, against a budget of 45 minutes for one run.
 Cause
   Three settings added up. The print step of 10 ps capped every time step,
   XSPICE cuts the truncation-error tolerance (trtol) to 1 when A devices
-  are present, and the relative tolerance was 1e-4. The first ten cycles of
-  the macro bench took 14,276 Newton iterations at 24 ms each.
+  are present, and the relative tolerance was 1e-4. The first ten cycles
+  took 14,276 Newton iterations at 24 ms each.
 
 Fix
-  The step is capped at 1 ns and the deck restores trtol to 7 with
-  ``set xtrtol=7``. At the default relative tolerance of 1e-3 the same ten
-  cycles then took 6,292 iterations and 151 s of CPU, including the
-  operating point, but the ss_cold run stopped on a tiny timestep (see the
-  timestep note), so the macro deck kept 1e-4, at about 1,750 iterations
-  for each cycle and 56 minutes of CPU for the typical run.
+  The step is capped at 1 ns, the deck restores trtol to 7 with
+  ``set xtrtol=7``, and the deck runs at a relative tolerance of 1e-3 with
+  an absolute current tolerance of 100 pA (see the timestep note) on KLU.
+  A cycle then takes about 750 iterations. KLU factors the core's matrix
+  in about 1 ms an iteration at tt, ss_cold and sf_cold, against 3 to 11 ms
+  for SPARSE, with the same pattern errors, lock cycles and locked code,
+  read access within 0.1 ps and power within 0.1%. The late-request case
+  is folded into every macro run as its address pass, so CI runs six macro
+  runs rather than seven. The CPU time of each run is in the README.
 
-The runs behind the figures below are ngspice runs, one thread each, of
-the macro deck that `signoff sim` wrote for revision 104d791, with only
-its option line changed. The final figures are those of run A in the
-README.
+Attempts to go further
+  The first 230 ns of the typical run, about 11 cycles, took 7,047
+  iterations. A relative tolerance of 2e-3 took 5,687 and trtol 14 took
+  5,762, but the two together stopped on a tiny timestep 21 ns into the
+  run, and trtol 14 with a 2 ns step cap stopped 11 ns into it. A 2 ns cap
+  alone took 7,036 iterations, a voltage tolerance of 0.1 mV 6,829, and
+  cutting the bridges from DOUT to the cosim instance left the count at
+  7,047, so neither the idle steps nor the digital events cost much.
+  Trapezoidal integration took about a third fewer iterations at tt but
+  stopped at ss_cold. The deck keeps gear, 1e-3, trtol 7 and a 1 ns cap.
 
-A second fix
-  The stop at ss_cold is now met with an absolute current tolerance of
-  100 pA at the relative tolerance of 1e-3 (see the timestep note), about
-  750 iterations for each cycle. With SPARSE, five to seven runs side by
-  side then took 34 to 43 minutes of CPU each, but 51 minutes at sf_cold,
-  whose matrix ordering costs 11 ms of factoring an iteration against
-  3 ms at ss_cold. KLU factored in about 1 ms at tt, ss_cold and sf_cold,
-  the three corners timed. With KLU the six corner runs and the
-  late-request run, seven side by side, took 27 to 30 minutes of CPU each,
-  with the same pattern errors, lock cycles and locked code as SPARSE,
-  read access within 0.1 ps and power within 0.1%. The time of
-  each macro run in the sign-off run is in the README.
+Runs
+  The figures are from ngspice runs, one thread each, of the macro deck
+  that ``signoff sim`` wrote for revision 104d791, with only its option
+  line changed, of the deck written for this revision, cut at 230 ns with
+  only the named change, and from the sign-off runs named in the README.

@@ -1,0 +1,104 @@
+# ============================================================================
+# guard_step_summary.tcl    Sums up the guard-step mismatch runs
+# ============================================================================
+# Usage: tclsh benches/guard_step_summary.tcl build/guard_step
+#
+# Reads the run log of every read-path run under the folder, and prints for
+# each corner the spread of the mismatch samples beside the nominal run's
+# slow-cell time. A run that printed no first passing code counts as lost.
+
+set folder [lindex $argv 0]
+set runs [glob -nocomplain -directory [file join $folder spec read_path] *]
+if {[llength $runs] == 0} {
+  puts stderr "no read-path runs under $folder"
+  exit 1
+}
+
+set names {first_passing_code locked_code min_step_ns zero_slack_margin_ns
+           capture_margin_ns sense_time_ns locked_errors read_current_ua
+           slow_extra_ns}
+
+proc figures {log} {
+  set channel [open $log]
+  set text [read $channel]
+  close $channel
+  set result [dict create]
+  foreach line [split $text \n] {
+    if {[regexp {^([a-z_0-9]+) = (-?[0-9.eE+-]+)$} $line -> name value]} {
+      dict set result $name $value
+    }
+  }
+  return $result
+}
+
+# ----------------------------------------------------------------------------
+# Collect
+# ----------------------------------------------------------------------------
+
+set corners {}
+set samples [dict create]
+set nominal [dict create]
+set lost    [dict create]
+foreach run [lsort $runs] {
+  set tail [file tail $run]
+  set log [file join $run run.log]
+  if {![regexp {^(tt|ss_cold|ff_hot|sf_cold|fs_hot)} $tail -> corner]} {
+    puts stderr "run $tail names no corner"
+    exit 1
+  }
+  if {$corner ni $corners} { lappend corners $corner }
+  set values [expr {[file exists $log] ? [figures $log] : [dict create]}]
+  if {[regexp {_sample_[0-9]+$} $tail]} {
+    if {![dict exists $values first_passing_code]} {
+      dict incr lost $corner
+      continue
+    }
+    dict lappend samples $corner $values
+  } elseif {[dict exists $values slow_extra_ns]} {
+    dict set nominal $corner $values
+  }
+}
+
+# ----------------------------------------------------------------------------
+# Report
+# ----------------------------------------------------------------------------
+
+proc spread {list name} {
+  set values {}
+  foreach entry $list {
+    if {[dict exists $entry $name]} { lappend values [dict get $entry $name] }
+  }
+  if {[llength $values] == 0} { return {- - -} }
+  set sum 0.0
+  foreach value $values { set sum [expr {$sum + $value}] }
+  set mean [expr {$sum / [llength $values]}]
+  set square 0.0
+  foreach value $values { set square [expr {$square + ($value - $mean) ** 2}] }
+  set sigma [expr {sqrt($square / [llength $values])}]
+  return [list [tcl::mathfunc::min {*}$values] [tcl::mathfunc::max {*}$values] \
+               [format %.4g $mean] [format %.4g $sigma] [llength $values]]
+}
+
+set status 0
+foreach corner $corners {
+  set list [expr {[dict exists $samples $corner] ? [dict get $samples $corner] : {}}]
+  set count [llength $list]
+  set missing [expr {[dict exists $lost $corner] ? [dict get $lost $corner] : 0}]
+  puts "$corner: $count samples, $missing lost"
+  if {$missing > 0 || $count == 0} { set status 1 }
+  foreach name $names {
+    lassign [spread $list $name] least greatest mean sigma
+    puts [format "  %-22s least %-10s greatest %-10s mean %-10s sigma %s" \
+      $name $least $greatest $mean $sigma]
+  }
+  if {$count > 0 && [dict exists $nominal $corner]} {
+    set slow [dict get $nominal $corner slow_extra_ns]
+    lassign [spread $list min_step_ns] least
+    puts [format "  least step less the nominal slow cell's extra time: %.4g ns" \
+      [expr {$least - $slow}]]
+  } else {
+    puts "  no samples, or no nominal run with the slow cell"
+    set status 1
+  }
+}
+exit $status
