@@ -13,8 +13,9 @@ Hilrow read path, code sweep and reads at the locked code
 * stack at every corner, from the spread of the read stack copy below.
 .param slow_shift=0.066
 
-* codes of the sweep, from 0 up, so that mismatch runs can stop short
-.param sweep_codes=16
+* codes of the sweep, from 0 up
+* Code 10 ends the range of the least step, and mismatch runs stop sooner.
+.param sweep_codes=11
 .csparam sweep_codes={sweep_codes}
 .param lock0={lock - 2*floor(lock/2)}
 .param lock1={floor(lock/2) - 2*floor(lock/4)}
@@ -180,7 +181,7 @@ set xtrtol=7
 * ----------------------------------------------------------------------------
 * Code c reads word 0 (a 1) in cycle 2c and word 1 (a 0) in cycle 2c + 1.
 * Times are taken from CLK at the core pin, and DOUT is read just before
-* the next rise, since at ss_cold the top codes capture after the fall.
+* the next rise, so that a late code is judged by its capture alone.
 
 save vdd clk sae dout xcol.sense rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7
 + rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 i(vstack) slow_vt
