@@ -5,7 +5,8 @@
 #
 # Reads the run log of every read-path run under the folder, and prints for
 # each corner the spread of the mismatch samples beside the nominal run's
-# slow-cell time. A run that printed no first passing code counts as lost.
+# slow-cell time. A run that printed no first passing code, or whose
+# transient was aborted, counts as lost.
 
 set folder [lindex $argv 0]
 set runs [glob -nocomplain -directory [file join $folder spec read_path] *]
@@ -23,6 +24,9 @@ proc figures {log} {
   set text [read $channel]
   close $channel
   set result [dict create]
+  if {[string match "*simulation(s) aborted*" $text]} {
+    return $result
+  }
   foreach line [split $text \n] {
     if {[regexp {^([a-z_0-9]+) = (-?[0-9.eE+-]+)$} $line -> name value]} {
       dict set result $name $value

@@ -4,8 +4,9 @@ Hilrow is a 16-word by 16-bit synchronous 8T SRAM macro on IHP SG13G2 for
 scratchpad and register storage of a low-voltage processor. Each cell has a
 two-transistor read stack on its own read bitline, so a read never disturbs
 the stored node and the cell is sized for write and retention alone. The
-sense enable is timed by a replica read bitline and a 4-bit current-starved
-delay line, whose code the macro's controller calibrates after reset.
+sense enable is timed by a replica read bitline and a 4-bit delay line that
+is itself a small bitline, discharged by a copy of the cell's read stack.
+The macro's controller calibrates the delay code after reset.
 
 ## 1. Block diagram
 
@@ -13,11 +14,10 @@ delay line, whose code the macro's controller calibrates after reset.
  user port --> hilrow_controller --> input latches --> hilrow_row_decoder --> RWL[15:0], WWL[15:0]
   (SystemVerilog)  DLY[3:0], A, DIN,    (open after the      (sg13g2 cells)             |
                    REN, WEN             fall sequence)                                  v
- CLK ------------------------------> phase control --> 16 x hilrow_column -----------> DOUT[15:0]
-                                       | PCH_B PARK       16 cells, precharge, read sense,
-                                       | WPCH_B WDE       sense latch, write driver
-                                       v
-                               hilrow_replica --> hilrow_delay_line --> SAE pulse
+ CLK ------------> hilrow_sense_timing ---------------> 16 x hilrow_column -----------> DOUT[15:0]
+                   fall sequence, phase control,        16 cells, precharge, read sense,
+                   hilrow_replica, hilrow_delay_line,   sense flip-flop, write driver
+                   SAE generator
 ```
 
 One word is one row, so every write drives all 16 columns. CLK high is the
@@ -25,45 +25,69 @@ access phase and CLK low the precharge phase. Bitlines are charged only in
 the low phase before the access that needs them, and are otherwise parked
 (RBL at VSS) or released (WBL, WBLB).
 
+The blocks and their ports are listed in the table below, one SPICE
+subcircuit a file in `cells/`.
+
+| Block | Ports | Function |
+|---|---|---|
+| hilrow_bitcell | WBL WBLB WWL RWL RBL VDDA VSS | 6T write port and two-device read stack |
+| hilrow_precharge | RBL PCH_B PARK VDD VSS | read bitline precharge and park |
+| hilrow_read_sense | RBL SENSE VDD VSS | skewed inverter on RBL |
+| hilrow_sense_latch | SENSE SAE DOUT VDD VSS | flip-flop that captures SENSE as SAE rises |
+| hilrow_write_driver | DIN WPCH_B WDE WBL WBLB VDD VSS | write bitline precharge and drive |
+| hilrow_column | DIN DOUT WWL0..15 RWL0..15 PCH_B PARK WPCH_B WDE SAE VDD VDDA VSS | 16 cells with their periphery |
+| hilrow_replica | RWLR PCH_B PARK REPL VDD VSS | replica bitline, 6 active stacks of 16 |
+| hilrow_delay_line | IN DLY0..3 OUT VDD VSS | read-stack copy discharging 0 to 15 MIM units |
+| hilrow_sense_timing | CLK REN_L WEN_L DLY0..3 CLKP LOPEN RD PCH_B PARK WPCH_B WDE SAE VDD VSS | fall sequence, phase control, replica wordline, replica, delay line and SAE |
+| hilrow_row_decoder | A0..3 RE WE CLKP RWL0..15 WWL0..15 VDD VSS | predecode and wordline drivers |
+| hilrow_core | see section 3 | input latches, timing, decoder and 16 columns |
+
 ## 2. Results
 
 The table below holds the figures of this revision. Every figure is from
 the schematic with estimated wire loads. No column is drawn yet, so no
-figure is extracted, and the model is not built yet. Run A is `.ci/run`,
+figure is extracted, and the model is not built yet. Run B is `.ci/run`,
 which ends in `signoff run signoff/hilrow.toml`, on a fresh clone of
-revision 866bcf3 with an empty HOME. That revision differs from this one
-only in this read-me. Margins are over 200 fixed-seed
-mismatch samples at 0.9 V.
+revision 9140f70 with an empty HOME. This revision differs from it in
+documents, the pending list, the guard-step summary script and the
+crossings configuration. Run F is `make fall-sequence`, run C `make
+crossings` (`doc/crossings.rst`) and run G `make guard-step`
+(`doc/guard_step.rst`), each on the cells and benches of 9140f70. Margins
+are over 200 fixed-seed mismatch samples at 0.9 V.
 
 | Figure | Specification | Value | Source | Run |
 |---|---|---|---|---|
-| Pattern errors, tt | 0 | 0 | schematic | A |
-| Pattern errors, ss_cold, ff_hot, fs_hot, sf_cold | 0 | 0, 0, 0, 0 | schematic | A |
-| Pattern errors, ss_cold, requests at the fall of CLK | 0 (project row) | 0 | schematic | A |
-| Cycles from reset to lock, every corner run | at most 80 | 10 | schematic | A |
-| Locked code, every corner run | none | 1 | schematic | A |
-| Read access, tt, 1.2 V | none | 1.340 ns | schematic | A |
-| Read access, fs_hot, 0.9 V | at most 8 ns (extracted) | 2.733 ns | schematic | A |
-| Read access, sf_cold, 0.9 V | at most 8 ns (extracted) | 3.136 ns | schematic | A |
-| Read access, ss_cold, 0.9 V | at most 8 ns (extracted) | 4.588 ns | schematic | A |
-| Read access, ss_cold, 1.2 V, 85 C (stretch) | under 4 ns | 1.718 ns | schematic | A |
-| Average power, tt, 50 MHz | at most 200 uW | 129.1 uW | schematic | A |
-| Hold margin, mean less 4 sigma, worst corner (ff_hot) | at least 60 mV | 293.2 mV | schematic | A |
-| Write margin, mean less 4 sigma, worst corner (sf_cold) | at least 100 mV | 201.9 mV | schematic | A |
-| Write margin, ss_cold, 0.8 V (stretch) | at least 100 mV | not measured: sample 199 of 200 stops on a tiny timestep | schematic | A |
-| Cell standby leakage, ff, 1.3 V, 85 C | at most 2 nA | 0.778 nA | schematic | A |
-| Periphery standby leakage, ff, 1.3 V, 85 C | reported | 1.47 uA | schematic | A |
-| Least fall-sequence step, ss_cold and ff_hot | none (budget 0.2 ns) | 0.604 and 0.276 ns | schematic | `make fall-sequence`, run before the input delay cells were added (see Fall-sequence bench runs) |
+| Pattern errors, tt | 0 | 0 | schematic | B |
+| Pattern errors, ss_cold, ff_hot, sf_cold, fs_hot | 0 | 0, 0, 0, 0 | schematic | B |
+| Cycles from reset to lock, every corner run | at most 80 | 18 to 22 | schematic | B |
+| Locked code, tt, ss_cold, ff_hot, sf_cold, fs_hot | 3 to 10 (project row) | 3, 4, 3, 3, 4 | schematic | B |
+| First passing code of the read-path bench, same order | 2 to 9 (project row) | 2, 3, 2, 2, 3 | schematic | B |
+| First passing code, 10 mismatch samples at ss_cold | 2 to 9 (project row) | 2 to 3 | schematic | B |
+| Zero-slack margin, slow cell, worst corner (ss_cold) | at least 0 (project row) | 0.061 ns | schematic | B |
+| Read errors at the locked code, slow cell, every corner | 0 (project row) | 0 | schematic | B |
+| Read access, tt, 1.2 V | none | 1.185 ns | schematic | B |
+| Read access, ff_hot, 1.3 V | none | 0.863 ns | schematic | B |
+| Read access, fs_hot, 0.9 V | at most 8 ns (extracted) | 2.497 ns | schematic | B |
+| Read access, sf_cold, 0.9 V | at most 8 ns (extracted) | 3.010 ns | schematic | B |
+| Read access, ss_cold, 0.9 V | at most 8 ns (extracted) | 4.199 ns | schematic | B |
+| Read access, ss_cold, 1.2 V, 85 C (stretch) | under 4 ns | 1.551 ns | schematic | B |
+| Average power, tt, 50 MHz | at most 200 uW | 136.1 uW | schematic | B |
+| Hold margin, mean less 4 sigma, worst corner (ff_hot) | at least 60 mV | 293.2 mV | schematic | B |
+| Write margin, mean less 4 sigma, worst corner (sf_cold) | at least 100 mV | 202.1 mV | schematic | B |
+| Write margin, ss_cold, 0.8 V, mean and sigma (stretch) | at least 100 mV | 193.7 and 13.0 mV | schematic | B |
+| Cell standby leakage with the bitline share, ff, 1.3 V, 85 C | at most 2 nA | 0.972 nA (checkerboard) | schematic | B |
+| Periphery standby leakage, ff, 1.3 V, 85 C | reported | 1.52 uA | schematic | B |
+| Least fall-sequence step, ss_cold and ff_hot | none (budget 0.2 ns) | 0.601 and 0.276 ns | schematic | F, see `doc/fall_sequence.rst` |
 
-The macro deck runs at a relative tolerance of 1e-3 with a 100 pA current
-tolerance and KLU (see the timestep and CPU-time notes in `doc/`). At
-ss_cold this reads 4% later than a run at 1e-4 (4.416 ns, a `signoff sim`
-run of the previous deck), so the table's read access is on the slow
-side. In run A the seven macro runs ran side by side, one core each. The
-typical run took 25 minutes (1,487 s from deck to data file) for about 80
-cycles, with 60,036 transient iterations, about 750 for each cycle. The
-longest, at ss_cold, took 25 minutes (1,521 s) and 61,513 iterations. The plan's budget is 45 minutes a run, and the sign-off
-limit 90. The whole of run A took 38 minutes on this machine's 8 cores.
+The read access at ss_cold is 4.20 ns, within the plan's budget of 4.5 ns,
+and the cell with 4 sigma less read current reads right at the locked
+code at every corner. In run B the six macro runs ran side by side, one
+core each, and took 25 to 27 minutes each from deck to data file, for 97
+to 101 cycles (4c + 85 for locked code c) at 65,494 to 73,092 transient
+iterations, about 700 a cycle. One read-path run took under 2 minutes
+(1 min 42 s at ss_cold, 16,727 and 13,802 iterations for the sweep and
+the locked reads). The whole of run B took 32 minutes on this machine's 8
+cores, and `.ci/run` printed 189.9 CPU minutes.
 
 Rows that are not met yet, and parts that are not built yet, are listed
 with their reasons in `signoff/pending`.
@@ -80,7 +104,7 @@ and adds the user port, `cal_done`, `cal_fail` and `cal_code[3:0]`.
 | A0..A3 | in | Word address |
 | DIN0..DIN15 | in | Write data |
 | DLY0..DLY3 | in | Sense-enable delay code, from the controller |
-| DOUT0..DOUT15 | out | Read data, changes only during SAE and holds otherwise |
+| DOUT0..DOUT15 | out | Read data, changes once after the rise of SAE and holds otherwise |
 | VDD | supply | Periphery |
 | VDDA | supply | Array, equal to VDD, a pin of its own for leakage tests |
 | VSS | supply | Ground |
@@ -89,24 +113,29 @@ and adds the user port, `cal_done`, `cal_fail` and `cal_code[3:0]`.
 
 The inputs pass through latches that shut at the rising edge of CLK and open
 again only after the fall sequence of the previous access has ended. The
-wordlines, the replica wordline, WDE, the SAE gate and the latches then
-follow the fall of CLK in that order, each at least 0.2 ns after the last.
-Both precharges wait for the latches to open.
+wordlines, WDE, the SAE gate and the latches then follow the fall of CLK in
+that order. Both precharges wait for the latches to open.
+
+A read raises RWL and, from CLK itself, the replica wordline. The replica
+trips, the delay line adds its code's steps, and SAE rises within the read
+phase. Each column's flip-flop captures SENSE on that edge, so DOUT changes
+once, shortly after SAE rises, and holds through writes and idle cycles.
 
 Because precharge starts only when the request has passed the open latches,
 REN, WEN, A, DIN and DLY must be valid at the fall of CLK before the access
 (half a period of setup), for the user port too. They must be held for the
-input latches' hold time after the rising edge. The row
-function_late_request runs the macro bench at ss_cold with every request
-and data bit reaching the core pins with the fall of CLK, and reads the
-whole pattern without error (run A). The controller's maximum output delay,
-which must keep its own requests within this, waits for its flow.
+input latches' hold time after the rising edge. In the macro bench the
+patterns change every request 0.12 ns after the rising edge, which tests
+the hold time, and the address pass changes them after the fall of CLK,
+which is later than the setup allows. The controller's maximum output
+delay, which must keep its own requests within this, waits for its flow.
 
 | Parameter | Value |
 |---|---|
 | Clock | 50 MHz, 50% duty |
 | Setup of requests and data | valid at the fall of CLK before the access |
 | Read access | rising edge of CLK to DOUT, see section 2 |
+| Reset | rst_n released at a rising edge of CLK |
 
 ## 5. Calibration
 
@@ -118,22 +147,39 @@ one guard step. If code 15 passes first, or no code passes, `cal_fail` is
 set and DLY holds 15. `cal_done` rises on either outcome, at most 71 cycles
 after reset. After `cal_done` the user port drives the core directly.
 
+Every reset recalibrates and so overwrites words 0 to 3. rst_n must be
+released at a rising edge of CLK, since a release in the low phase changes
+the requests while the input latches are open. Codes 0 and 1 read wrong at
+every corner, and the first passing code lies in 2 to 9, so the locked code
+is 3 to 10. The step of the delay line is at least the extra read time of a
+cell with 4 sigma less read current. That step is the margin of the 224
+cells that calibration does not time, since it reads a 1, and so times the
+bitline, in only 32 cells of words 0 to 3.
+
 ## 6. Set-up and verification
 
 Hilrow needs ngspice 45, Verilator, Icarus Verilog, Yosys with `read_slang`,
 Tcl 8.6 with tcllib, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`,
 the sign-off command that judges the design against its specification.
 Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off.
-`SIGNOFF OPEN` means that all that failed is on the pending list.
+`SIGNOFF OPEN` means that all that failed is on the pending list. The
+project expects the folder of its specification, `../shared`, beside the
+checkout, and `signoff lock` compares the locked corners and rows in
+`signoff/hilrow.limits.toml` with it.
 
-| Command | Does |
-|---|---|
-| `make` | builds the controller and bench driver for d_cosim and runs the macro bench at the typical corner, printing its figures |
-| `make test` | runs the controller, cosim and measurement tests, then `signoff run` on each configuration in `signoff/` |
-| `make fall-sequence` | runs the fall-sequence bench at ss_cold and ff_hot |
+The make targets are listed below with their time on this machine (8
+cores, one core a simulation).
 
-`.ci/run` installs the Debian packages that the build uses and runs
-`make test`.
+| Command | Does | Time | Results |
+|---|---|---|---|
+| `make` | builds the controller and bench driver for d_cosim and runs the macro bench at the typical corner, printing its figures and, every 10 cycles, its progress | about 27 minutes, from the macro runs of run B (not timed as a make run). `--corner tt` also runs the stretch row's case at 1.2 V and 85 C, side by side | `build/macro/` |
+| `make test` | runs the controller, cosim and measurement tests, then `signoff run` on each configuration in `signoff/` | 32 minutes on 8 cores and 190 CPU minutes (run B) | `build/signoff/hilrow/` |
+| `make fall-sequence` | runs the fall-sequence bench at ss_cold and ff_hot | 17 minutes, 20 CPU minutes (run F, beside other runs) | `build/fall_sequence/` |
+| `make guard-step` | runs the read-path bench with 50 mismatch samples at every corner and sums them up | @GUARD_TIME@ | `build/guard_step/summary.txt` |
+| `make crossings` | runs the butterfly, write-margin, read-path and fall-sequence benches at the corner crossings of `benches/crossings.toml` | 30 minutes beside other runs, whose load sent the two slow fall-sequence runs past their time-out (run C) | `build/crossings/spec/table.md` |
+
+`.ci/run` installs the Debian packages that the build uses, runs
+`make test`, and prints the CPU minutes that the test used.
 
 ## 7. Files
 
