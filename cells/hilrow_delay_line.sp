@@ -21,7 +21,7 @@ XND  S0  VDD VSS VSS sg13_lv_nmos w=0.40u l=0.13u ng=1
 * step capacitors, 21.7 fF a unit
 * MIM, so a step does not move with the swing of X. A unit takes 0.4 ns at
 * ss, 0.9 V, -20 C, above the extra time of a cell with 4 sigma less read
-* current, 0.32 ns there.
+* current, 0.34 ns there.
 XC1  T1  VSS cap_cmim w=3.80u l=3.80u
 XC2  T2  VSS cap_cmim w=3.80u l=7.60u
 XC4  T4  VSS cap_cmim w=7.60u l=7.60u

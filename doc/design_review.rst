@@ -130,12 +130,13 @@ A run listed as open is on the pending list of the sign-off configuration.
      - high
      - Each step of the delay line is one 21.7 fF unit discharged by the
        read stack copy, so it scales with the bitline. At ss_cold a step is
-       0.39 ns or more at codes 2 to 10, against 0.32 ns of extra SENSE
-       time for a 4-sigma cell (58 mV on both read devices).
+       0.41 ns or more at codes 2 to 10, and 0.36 ns or more in 49
+       mismatch samples, against 0.34 ns of extra SENSE time for a
+       4-sigma cell (58 mV on both read devices).
      - Row read_path_zero_slack at every corner, with a cell of 66 mV more
        threshold (4 sigma or more at every corner) in word 8, and the
        10-sample mismatch rows at ss_cold, run B. ``make guard-step`` runs
-       50 samples at every corner (``doc/guard_step.rst``).
+       50 samples at every corner (note "Guard-step sizing").
    * - 14
      - A read-path bench with its own wordline and SAE drivers would set
        their skew and load itself and disagree with the macro.

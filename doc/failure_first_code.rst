@@ -37,6 +37,6 @@ Attempts
   code-0 delay of about 1 ns at ss_cold. With 9.8 fF units and narrow
   switches (0.3 to 1.6 um) the first passing code was 7 at ss_cold and
   fs_hot and 5 at sf_cold, but the step at ss_cold was 0.12 to 0.19 ns,
-  under the 0.32 ns of extra SENSE time of a cell with 4 sigma less read
+  under the 0.34 ns of extra SENSE time of a cell with 4 sigma less read
   current. The 21.7 fF unit with binary switch widths gives steps of 0.35
   to 0.5 ns there and puts the first pass at 2 or 3.

@@ -49,10 +49,11 @@ the schematic with estimated wire loads. No column is drawn yet, so no
 figure is extracted, and the model is not built yet. Run B is `.ci/run`,
 which ends in `signoff run signoff/hilrow.toml`, on a fresh clone of
 revision 9140f70 with an empty HOME. This revision differs from it in
-documents, the pending list, the guard-step summary script and the
-crossings configuration. Run F is `make fall-sequence`, run C `make
-crossings` (`doc/crossings.rst`) and run G `make guard-step`
-(`doc/guard_step.rst`), each on the cells and benches of 9140f70. Margins
+documents and comments (with the context of the delay-line fault's patch),
+the pending list, the guard-step summary script and the crossings
+configuration. Run F is `make fall-sequence`, run C `make
+crossings` (note "Corner crossings") and run G `make guard-step` (note
+"Guard-step sizing"), each on the cells and benches of 9140f70. Margins
 are over 200 fixed-seed mismatch samples at 0.9 V.
 
 | Figure | Specification | Value | Source | Run |
@@ -65,6 +66,7 @@ are over 200 fixed-seed mismatch samples at 0.9 V.
 | First passing code, 10 mismatch samples at ss_cold | 2 to 9 (project row) | 2 to 3 | schematic | B |
 | Zero-slack margin, slow cell, worst corner (ss_cold) | at least 0 (project row) | 0.061 ns | schematic | B |
 | Read errors at the locked code, slow cell, every corner | 0 (project row) | 0 | schematic | B |
+| Least delay step, codes 2 to 10, 49 mismatch samples at ss_cold | at least a 4-sigma cell's extra time, 0.343 ns (plan) | 0.356 ns | schematic | G |
 | Read access, tt, 1.2 V | none | 1.185 ns | schematic | B |
 | Read access, ff_hot, 1.3 V | none | 0.863 ns | schematic | B |
 | Read access, fs_hot, 0.9 V | at most 8 ns (extracted) | 2.497 ns | schematic | B |
@@ -77,7 +79,7 @@ are over 200 fixed-seed mismatch samples at 0.9 V.
 | Write margin, ss_cold, 0.8 V, mean and sigma (stretch) | at least 100 mV | 193.7 and 13.0 mV | schematic | B |
 | Cell standby leakage with the bitline share, ff, 1.3 V, 85 C | at most 2 nA | 0.972 nA (checkerboard) | schematic | B |
 | Periphery standby leakage, ff, 1.3 V, 85 C | reported | 1.52 uA | schematic | B |
-| Least fall-sequence step, ss_cold and ff_hot | none (budget 0.2 ns) | 0.601 and 0.276 ns | schematic | F, see `doc/fall_sequence.rst` |
+| Least fall-sequence step, ss_cold and ff_hot | none (budget 0.2 ns) | 0.601 and 0.276 ns | schematic | F, note "Fall-sequence bench runs" |
 
 The read access at ss_cold is 4.20 ns, within the plan's budget of 4.5 ns,
 and the cell with 4 sigma less read current reads right at the locked
@@ -87,7 +89,9 @@ to 101 cycles (4c + 85 for locked code c) at 65,494 to 73,092 transient
 iterations, about 700 a cycle. One read-path run took under 2 minutes
 (1 min 42 s at ss_cold, 16,727 and 13,802 iterations for the sweep and
 the locked reads). The whole of run B took 32 minutes on this machine's 8
-cores, and `.ci/run` printed 189.9 CPU minutes.
+cores, and `.ci/run` printed 189.9 CPU minutes. The same run on a fresh
+clone of revision 6e70556 ended in SIGNOFF OPEN with the same open items
+in 32 minutes, and printed 195.3 CPU minutes.
 
 Rows that are not met yet, and parts that are not built yet, are listed
 with their reasons in `signoff/pending`.
@@ -173,9 +177,9 @@ cores, one core a simulation).
 | Command | Does | Time | Results |
 |---|---|---|---|
 | `make` | builds the controller and bench driver for d_cosim and runs the macro bench at the typical corner, printing its figures and, every 10 cycles, its progress | about 27 minutes, from the macro runs of run B (not timed as a make run). `--corner tt` also runs the stretch row's case at 1.2 V and 85 C, side by side | `build/macro/` |
-| `make test` | runs the controller, cosim and measurement tests, then `signoff run` on each configuration in `signoff/` | 32 minutes on 8 cores and 190 CPU minutes (run B) | `build/signoff/hilrow/` |
+| `make test` | runs the controller, cosim and measurement tests, then `signoff run` on each configuration in `signoff/` | 32 minutes on 8 cores and 190 to 195 CPU minutes (run B and its repeat) | `build/signoff/hilrow/` |
 | `make fall-sequence` | runs the fall-sequence bench at ss_cold and ff_hot | 17 minutes, 20 CPU minutes (run F, beside other runs) | `build/fall_sequence/` |
-| `make guard-step` | runs the read-path bench with 50 mismatch samples at every corner and sums them up | @GUARD_TIME@ | `build/guard_step/summary.txt` |
+| `make guard-step` | runs the read-path bench with 50 mismatch samples at every corner and sums them up | 127 minutes on 8 cores beside other runs, 430 CPU minutes (run G) | `build/guard_step/summary.txt` |
 | `make crossings` | runs the butterfly, write-margin, read-path and fall-sequence benches at the corner crossings of `benches/crossings.toml` | 30 minutes beside other runs, whose load sent the two slow fall-sequence runs past their time-out (run C) | `build/crossings/spec/table.md` |
 
 `.ci/run` installs the Debian packages that the build uses, runs
