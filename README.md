@@ -82,9 +82,9 @@ are over 200 fixed-seed mismatch samples at 0.9 V.
 | Least fall-sequence step, ss_cold and ff_hot | none (budget 0.2 ns) | 0.601 and 0.276 ns | schematic | F, note "Fall-sequence bench runs" |
 
 The read access at ss_cold is 4.20 ns, within the plan's budget of 4.5 ns,
-and the cell with 4 sigma less read current reads right at the locked
-code at every corner. In run B the six macro runs ran side by side, one
-core each, and took 25 to 27 minutes each from deck to data file, for 97
+and the slow cell of the read-path bench (66 mV more threshold, 4 sigma or
+more of read current) reads right at the locked code at every corner. In run B the six macro runs ran side by side, one
+core each, and took 25 to 27 minutes each from deck to log, for 97
 to 101 cycles (4c + 85 for locked code c) at 65,494 to 73,092 transient
 iterations, about 700 a cycle. One read-path run took under 2 minutes
 (1 min 42 s at ss_cold, 16,727 and 13,802 iterations for the sweep and
