@@ -6,7 +6,8 @@ CONFIG  := signoff/hilrow.toml
 COSIM   := build/hilrow_macro_cosim.so
 SOURCES := rtl/hilrow_controller.sv benches/hilrow_macro_driver.sv benches/hilrow_macro_cosim.sv
 
-.PHONY: all macro cosim test fall-sequence guard-step crossings clean
+.PHONY: all macro cosim test fall-sequence guard-step crossings layout drc \
+        layout-png clean
 
 all: macro
 
@@ -69,10 +70,43 @@ crossings:
 	  fall_sequence --out build/crossings
 
 # ----------------------------------------------------------------------------
+# Column layout, Magic DRC and picture
+# ----------------------------------------------------------------------------
+# Magic exits with 0 after a failed script, so every step is judged by the
+# files that it must write.
+
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC)
+LAYOUT  := build/layout/hilrow_column
+PNG     := doc/hilrow_column.png
+
+layout:
+	rm -rf build/layout && mkdir -p build/layout
+	$(MAGIC) layout/hilrow_column.tcl < /dev/null > build/layout/magic.log 2>&1 \
+	  || { tail -n 20 build/layout/magic.log; exit 1; }
+	test -s build/layout/hilrow_column.gds && test -s build/layout/hilrow_column.mag \
+	  || { tail -n 20 build/layout/magic.log; echo "layout: no GDS or .mag written" >&2; exit 1; }
+
+drc: layout
+	rm -rf build/drc && mkdir -p build/drc
+	HILROW_LAYOUT=$(LAYOUT).mag HILROW_DRC_REPORT=build/drc/magic_drc.txt \
+	  $(MAGIC) layout/magic_drc.tcl < /dev/null > build/drc/magic.log 2>&1 \
+	  || { tail -n 20 build/drc/magic.log; exit 1; }
+	test -f build/drc/magic_drc.txt \
+	  || { tail -n 20 build/drc/magic.log; echo "drc: Magic wrote no report" >&2; exit 1; }
+	cat build/drc/magic_drc.txt
+	tail -n 1 build/drc/magic_drc.txt | grep -qx 'drc total = 0' \
+	  || { echo "drc: Magic's full rules find errors" >&2; exit 1; }
+
+layout-png: layout
+	test -n "$(PYTHON_EXE)" || { echo "layout-png: PYTHON_EXE is not set" >&2; exit 1; }
+	$(PYTHON_EXE) layout/layout_png.py $(LAYOUT).gds $(PNG)
+
+# ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
-test:
+test: layout drc
 	tests/logic/run.sh
 	tclsh tests/macro_post.test
 	tclsh tests/leakage_state.test

@@ -163,13 +163,16 @@ bitline, in only 32 cells of words 0 to 3.
 ## 6. Set-up and verification
 
 Hilrow needs ngspice 45, Verilator, Icarus Verilog, Yosys with `read_slang`,
-Tcl 8.6 with tcllib, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`,
-the sign-off command that judges the design against its specification.
+Tcl 8.6 with tcllib, Magic, Netgen, KLayout with its Python module in
+`$PYTHON_EXE`, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the
+sign-off command that judges the design against its specification.
 Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that all that failed is on the pending list. The
 project expects the folder of its specification, `../shared`, beside the
 checkout, and `signoff lock` compares the locked corners and rows in
-`signoff/hilrow.limits.toml` with it.
+`signoff/hilrow.limits.toml` with it. The drawn column is judged apart, by
+`signoff/column.toml`, whose bench `benches/column.sp` writes and reads
+words 0 and 15 through the column's own periphery at the five corners.
 
 The make targets are listed below with their time on this machine (8
 cores, one core a simulation).
@@ -177,10 +180,13 @@ cores, one core a simulation).
 | Command | Does | Time | Results |
 |---|---|---|---|
 | `make` | builds the controller and bench driver for d_cosim and runs the macro bench at the typical corner, printing its figures and, every 10 cycles, its progress | about 27 minutes, from the macro runs of run B (not timed as a make run). `--corner tt` also runs the stretch row's case at 1.2 V and 85 C, side by side | `build/macro/` |
-| `make test` | runs the controller, cosim and measurement tests, then `signoff run` on each configuration in `signoff/` | 32 minutes on 8 cores and 190 to 195 CPU minutes (run B and its repeat) | `build/signoff/hilrow/` |
+| `make test` | draws the column and runs its Magic DRC, then the controller, cosim and measurement tests, then `signoff run` on each configuration in `signoff/` | 32 minutes on 8 cores and 190 to 195 CPU minutes (run B and its repeat, before the column was added) | `build/signoff/hilrow/`, `build/signoff/column/` |
 | `make fall-sequence` | runs the fall-sequence bench at ss_cold and ff_hot | 17 minutes, 20 CPU minutes (run F, beside other runs) | `build/fall_sequence/` |
 | `make guard-step` | runs the read-path bench with 50 mismatch samples at every corner and sums them up | 127 minutes on 8 cores beside other runs, 430 CPU minutes (run G) | `build/guard_step/summary.txt` |
 | `make crossings` | runs the butterfly, write-margin, read-path and fall-sequence benches at the corner crossings of `benches/crossings.toml` | 30 minutes beside other runs, whose load sent the two slow fall-sequence runs past their time-out (run C) | `build/crossings/spec/table.md` |
+| `make layout` | runs `layout/hilrow_column.tcl` in Magic, which draws the column | not timed yet | `build/layout/hilrow_column.gds`, `.mag` |
+| `make drc` | runs Magic's full rules (`drc(full)`) on the flattened column, prints the errors of each rule and their total, and fails on any error | under 1 second on a two-device test layout, not timed on the column yet | `build/drc/magic_drc.txt` |
+| `make layout-png` | draws the column's GDS with the kit's KLayout layer colours into an 800-pixel-wide picture | under 1 second on the same test layout | `doc/hilrow_column.png` |
 
 `.ci/run` installs the Debian packages that the build uses, runs
 `make test`, and prints the CPU minutes that the test used.
@@ -193,5 +199,6 @@ cores, one core a simulation).
 | `rtl/` | the controller |
 | `benches/` | ngspice decks, the cosim bench driver and the macro measurement |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
+| `layout/` | the column's Magic script, Magic DRC and layout picture |
 | `tests/` | logic and measurement tests, test cases and planted faults |
 | `doc/` | design review findings and design notes |
