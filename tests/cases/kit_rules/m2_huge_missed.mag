@@ -1,0 +1,10 @@
+magic
+tech ihp-sg13g2
+magscale 1 2
+timestamp 1798239370
+<< checkpaint >>
+rect -2000 -2000 4259 4400
+<< metal2 >>
+rect 0 0 2100 2400
+rect 2219 0 2259 2400
+<< end >>

@@ -1,0 +1,11 @@
+magic
+tech ihp-sg13g2
+timestamp 1798239370
+<< checkpaint >>
+<< nolayer >>
+rect 0 0 10 10
+rect -1000 -1000 1088 1300
+<< metal1 >>
+rect 0 0 50 300
+rect 72 0 88 300
+<< end >>
