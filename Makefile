@@ -7,7 +7,7 @@ COSIM   := build/hilrow_macro_cosim.so
 SOURCES := rtl/hilrow_controller.sv benches/hilrow_macro_driver.sv benches/hilrow_macro_cosim.sv
 
 .PHONY: all macro cosim test fall-sequence guard-step crossings layout drc \
-        layout-png clean
+        rules layout-png clean
 
 all: macro
 
@@ -98,6 +98,9 @@ drc: layout
 	tail -n 1 build/drc/magic_drc.txt | grep -qx 'drc total = 0' \
 	  || { echo "drc: Magic's full rules find errors" >&2; exit 1; }
 
+rules: layout
+	tclsh layout/kit_rules.tcl $(LAYOUT).mag
+
 layout-png: layout
 	test -n "$(PYTHON_EXE)" || { echo "layout-png: PYTHON_EXE is not set" >&2; exit 1; }
 	$(PYTHON_EXE) layout/layout_png.py $(LAYOUT).gds $(PNG)
@@ -106,10 +109,11 @@ layout-png: layout
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
-test: layout drc
+test: layout drc rules
 	tests/logic/run.sh
 	tclsh tests/macro_post.test
 	tclsh tests/leakage_state.test
+	tclsh tests/kit_rules.test
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  signoff run $$config || exit 1; \
