@@ -9,6 +9,10 @@
 # otherwise found at their metastable point, and 256 of them resolving
 # together in the first nanoseconds stopped the transient on a tiny
 # timestep. A .nodeset did not move them.
+#
+# Nodes are named as in the extracted column (xc3_q), which every core bench
+# simulates. sign-off renames the deck's own probes, but not those of an
+# included file.
 
 set mode [lindex $argv 0]
 if {$mode ni {leakage power_up}} {
@@ -22,12 +26,12 @@ for {set column 0} {$column < 16} {incr column} {
   for {set row 0} {$row < 16} {incr row} {
     set cell xcore.xcol$column.xc$row
     if {$mode eq "leakage" && ($row + $column) % 2 == 0} {
-      puts ".ic v($cell.q)=\{vdd*(1-checkerboard)\} v($cell.qb)=\{vdd*checkerboard\}"
+      puts ".ic v(${cell}_q)=\{vdd*(1-checkerboard)\} v(${cell}_qb)=\{vdd*checkerboard\}"
     } else {
-      puts ".ic v($cell.q)=\{vdd\} v($cell.qb)=0"
+      puts ".ic v(${cell}_q)=\{vdd\} v(${cell}_qb)=0"
     }
   }
   if {$mode eq "power_up"} {
-    puts ".ic v(xcore.xcol$column.xsl.m)=\{vdd\} v(xcore.xcol$column.xsl.s)=\{vdd\}"
+    puts ".ic v(xcore.xcol$column.xsl_m)=\{vdd\} v(xcore.xcol$column.xsl_s)=\{vdd\}"
   }
 }

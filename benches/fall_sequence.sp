@@ -1,8 +1,8 @@
-Hilrow fall sequence, write then neighbour write then read
+Hilrow fall sequence, write then neighbour write then two reads
 * ============================================================================
 * fall_sequence.sp    Order of the fall of CLK in the core
 * ============================================================================
-* Word 0 takes 0x5555 and word 1 takes 0xAAAA, then word 0 is read at
+* Word 0 takes 0x5555 and word 1 takes 0xAAAA, then word 0 is read twice at
 * code 15, where SAE ends latest. Inputs change 1 ns after each rising edge.
 
 * ----------------------------------------------------------------------------
@@ -19,7 +19,7 @@ XCKB   clk       clk_src vdd_bench 0 sg13g2_buf_4
 * Requests
 * ----------------------------------------------------------------------------
 
-Vren ren_s 0 pwl(0 0 31n 0 31.1n {vdd} 51n {vdd} 51.1n 0)
+Vren ren_s 0 pwl(0 0 31n 0 31.1n {vdd} 71n {vdd} 71.1n 0)
 Vwen wen_s 0 pwl(0 {vdd} 31n {vdd} 31.1n 0)
 Va0  a0_s  0 pwl(0 0 11n 0 11.1n {vdd} 31n {vdd} 31.1n 0)
 Vlo  lo_s  0 0
@@ -86,22 +86,24 @@ XC15 dout15 0 cparasitic c=20f
 * ----------------------------------------------------------------------------
 * Steps
 * ----------------------------------------------------------------------------
-* The write of word 1 ends at the fall at 40 ns and the read of word 0 at
-* the fall at 60 ns. Every step must be positive, and the least is printed.
+* The write of word 0 ends at the fall at 20 ns and the first read at the
+* fall at 60 ns, each followed by an access of its own kind, so that the
+* precharge measured is the one that the next access needs. Every step
+* must be positive, and the least is printed.
 
 .control
 set num_threads=1
-save clk vdd_bench xcore.wwl1 xcore.wde xcore.lopen xcore.wpch_b xcore.rwl0 xcore.xtim.rwlr
+save clk vdd_bench xcore.wwl0 xcore.wde xcore.lopen xcore.wpch_b xcore.rwl0 xcore.xtim.rwlr
 + xcore.xtim.sen_n xcore.sae xcore.pch_b
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7
 + dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
 tran 0.1n 75n
 let half = v(vdd_bench)[0] / 2
 
-meas tran t_wwl   when v(xcore.wwl1)=$&half   fall=1 td=39n
-meas tran t_wde   when v(xcore.wde)=$&half    fall=1 td=39n
-meas tran t_wopen when v(xcore.lopen)=$&half  rise=1 td=40n
-meas tran t_wpch  when v(xcore.wpch_b)=$&half fall=1 td=40n
+meas tran t_wwl   when v(xcore.wwl0)=$&half   fall=1 td=19n
+meas tran t_wde   when v(xcore.wde)=$&half    fall=1 td=19n
+meas tran t_wopen when v(xcore.lopen)=$&half  rise=1 td=20n
+meas tran t_wpch  when v(xcore.wpch_b)=$&half fall=1 td=20n
 meas tran t_rwl   when v(xcore.rwl0)=$&half   fall=1 td=59n
 meas tran t_rwlr  when v(xcore.xtim.rwlr)=$&half   fall=1 td=59n
 meas tran t_gate  when v(xcore.xtim.sen_n)=$&half  rise=1 td=59n

@@ -70,6 +70,10 @@ XL15 doutl15 dout15 vdd_bench 0 sg13g2_inv_1
 .control
 set num_threads=1
 
+* write pass and read access devices of the 16 cells, by their path in the
+* column, filled in by benches/run_deck.tcl from the netlist that is run
+set bitline_devices = ( BITLINE_DEVICES )
+
 let cell_na      = vector(2)
 let bitline_na   = vector(2)
 let periphery_na = vector(2)
@@ -84,11 +88,11 @@ foreach state 0 1
   foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
       save v(xcore.xcol{$c}.xc{$r}.q) v(xcore.xcol{$c}.xc{$r}.qb)
-      foreach device xpgq xpgqb xra
-        save @n.xcore.xcol{$c}.xc{$r}.{$device}.nsg13_lv_nmos[ide]
-        save @n.xcore.xcol{$c}.xc{$r}.{$device}.nsg13_lv_nmos[ise]
-        save @n.xcore.xcol{$c}.xc{$r}.{$device}.nsg13_lv_nmos[sdint]
-      end
+    end
+    foreach device $bitline_devices
+      save @n.xcore.xcol{$c}.{$device}.nsg13_lv_nmos[ide]
+      save @n.xcore.xcol{$c}.{$device}.nsg13_lv_nmos[ise]
+      save @n.xcore.xcol{$c}.{$device}.nsg13_lv_nmos[sdint]
     end
   end
 
@@ -99,13 +103,11 @@ foreach state 0 1
   * current into the cells from the bitlines
   let bitline = 0 * time
   foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-      foreach device xpgq xpgqb xra
-        let forward = @n.xcore.xcol{$c}.xc{$r}.{$device}.nsg13_lv_nmos[sdint]
-        let into_drain = @n.xcore.xcol{$c}.xc{$r}.{$device}.nsg13_lv_nmos[ide]
-        let into_source = @n.xcore.xcol{$c}.xc{$r}.{$device}.nsg13_lv_nmos[ise]
-        let bitline = bitline + (1 + forward) / 2 * into_drain + (1 - forward) / 2 * into_source
-      end
+    foreach device $bitline_devices
+      let forward = @n.xcore.xcol{$c}.{$device}.nsg13_lv_nmos[sdint]
+      let into_drain = @n.xcore.xcol{$c}.{$device}.nsg13_lv_nmos[ide]
+      let into_source = @n.xcore.xcol{$c}.{$device}.nsg13_lv_nmos[ise]
+      let bitline = bitline + (1 + forward) / 2 * into_drain + (1 - forward) / 2 * into_source
     end
   end
 

@@ -69,6 +69,7 @@ XBdly3 dly3 dly3_s vdd_bench 0 sg13g2_buf_1
 * ----------------------------------------------------------------------------
 
 .include cells/hilrow_sense_timing.sp
+
 .include cells/hilrow_column.sp
 
 XTIM clk ren wen dly0 dly1 dly2 dly3
@@ -90,14 +91,15 @@ XCD  dout  0 cparasitic c=20f
 * ----------------------------------------------------------------------------
 * Loads of the other 15 columns
 * ----------------------------------------------------------------------------
-* Each wordline carries its wire and the gates of 15 access or pass
-* devices. The column controls carry their wire and 15 copies of the gates
-* that they drive in a column. LOPEN carries the 26 input latches of the
-* core, 2.3 fF each in the kit's Liberty.
+* Each wordline carries the extracted wiring of 15 columns and the gates of
+* 15 access or pass devices. The column controls carry the wiring of 15
+* columns and 15 copies of the gates that they drive in a column. LOPEN
+* carries the 26 input latches of the core, 2.3 fF each in the kit's
+* Liberty.
 
 .subckt read_path_wordline_load RWL WWL VSS
-XWR  RWL VSS cparasitic c=16f
-XWW  WWL VSS cparasitic c=16f
+XWR  RWL VSS cparasitic c=28f
+XWW  WWL VSS cparasitic c=42f
 XAR  VSS RWL VSS VSS sg13_lv_nmos w=6.00u  l=0.13u ng=1
 XAW  VSS WWL VSS VSS sg13_lv_nmos w=12.00u l=0.13u ng=1
 .ends read_path_wordline_load
@@ -120,18 +122,18 @@ XWL14 rwl14 wwl14 0 read_path_wordline_load
 XWL15 rwl15 wwl15 0 read_path_wordline_load
 
 * SAE: clock inverter, both pass gates and both hold gates of each flip-flop
-XWSA  sae    0 cparasitic c=16f
+XWSA  sae    0 cparasitic c=53f
 XNSA  0      sae    0   0   sg13_lv_nmos w=11.25u l=0.13u ng=1
 XPSA  vdd    sae    vdd vdd sg13_lv_pmos w=15.75u l=0.13u ng=1
 
 * precharge, park and write driver gates
-XWPB  pch_b  0 cparasitic c=16f
+XWPB  pch_b  0 cparasitic c=77f
 XPPB  vdd    pch_b  vdd vdd sg13_lv_pmos w=9.00u  l=0.13u ng=1
-XWPK  park   0 cparasitic c=16f
+XWPK  park   0 cparasitic c=48f
 XNPK  0      park   0   0   sg13_lv_nmos w=2.25u  l=0.13u ng=1
-XWWP  wpch_b 0 cparasitic c=16f
+XWWP  wpch_b 0 cparasitic c=60f
 XPWP  vdd    wpch_b vdd vdd sg13_lv_pmos w=15.00u l=0.13u ng=1
-XWWD  wde    0 cparasitic c=16f
+XWWD  wde    0 cparasitic c=85f
 XNWD  0      wde    0   0   sg13_lv_nmos w=30.00u l=0.13u ng=1
 XWLO  lopen  0 cparasitic c=76f
 

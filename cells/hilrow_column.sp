@@ -29,9 +29,4 @@ XPC  RBL PCH_B PARK VDD VSS            hilrow_precharge
 XRS  RBL SENSE VDD VSS                 hilrow_read_sense
 XSL  SENSE SAE DOUT VDD VSS            hilrow_sense_latch
 XWD  DIN WPCH_B WDE WBL WBLB VDD VSS   hilrow_write_driver
-
-* bitline wire, 16 cells of 3 um on Metal2 at 0.2 fF/um
-XWRBL  RBL  VSS cparasitic c=9.6f
-XWWBL  WBL  VSS cparasitic c=9.6f
-XWWBLB WBLB VSS cparasitic c=9.6f
 .ends hilrow_column

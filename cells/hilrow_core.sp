@@ -159,45 +159,8 @@ XCOL15 DIN15_L DOUT15
 * ----------------------------------------------------------------------------
 * Wire loads
 * ----------------------------------------------------------------------------
-* Wordlines run 16 cells of 5 um on Metal1, and the column controls run
-* the width of the array.
+* The wordlines and column controls are wires of the drawn column, and its
+* extraction carries their load.
 
-XWR0  RWL0  VSS cparasitic c=16f
-XWW0  WWL0  VSS cparasitic c=16f
-XWR1  RWL1  VSS cparasitic c=16f
-XWW1  WWL1  VSS cparasitic c=16f
-XWR2  RWL2  VSS cparasitic c=16f
-XWW2  WWL2  VSS cparasitic c=16f
-XWR3  RWL3  VSS cparasitic c=16f
-XWW3  WWL3  VSS cparasitic c=16f
-XWR4  RWL4  VSS cparasitic c=16f
-XWW4  WWL4  VSS cparasitic c=16f
-XWR5  RWL5  VSS cparasitic c=16f
-XWW5  WWL5  VSS cparasitic c=16f
-XWR6  RWL6  VSS cparasitic c=16f
-XWW6  WWL6  VSS cparasitic c=16f
-XWR7  RWL7  VSS cparasitic c=16f
-XWW7  WWL7  VSS cparasitic c=16f
-XWR8  RWL8  VSS cparasitic c=16f
-XWW8  WWL8  VSS cparasitic c=16f
-XWR9  RWL9  VSS cparasitic c=16f
-XWW9  WWL9  VSS cparasitic c=16f
-XWR10 RWL10 VSS cparasitic c=16f
-XWW10 WWL10 VSS cparasitic c=16f
-XWR11 RWL11 VSS cparasitic c=16f
-XWW11 WWL11 VSS cparasitic c=16f
-XWR12 RWL12 VSS cparasitic c=16f
-XWW12 WWL12 VSS cparasitic c=16f
-XWR13 RWL13 VSS cparasitic c=16f
-XWW13 WWL13 VSS cparasitic c=16f
-XWR14 RWL14 VSS cparasitic c=16f
-XWW14 WWL14 VSS cparasitic c=16f
-XWR15 RWL15 VSS cparasitic c=16f
-XWW15 WWL15 VSS cparasitic c=16f
-XWPB  PCH_B  VSS cparasitic c=16f
-XWPK  PARK   VSS cparasitic c=16f
-XWWP  WPCH_B VSS cparasitic c=16f
-XWWD  WDE    VSS cparasitic c=16f
-XWSA  SAE    VSS cparasitic c=16f
 XWLO  LOPEN  VSS cparasitic c=16f
 .ends hilrow_core

@@ -238,3 +238,57 @@ the review's.
      - PCH_B and WPCH_B are gated by the signal that opens the input
        latches, so both follow the whole fall sequence.
      - Fall sequence bench, which prints the precharge steps.
+
+3. Findings from the layout
+===========================
+
+The findings below came up while the column was drawn, checked and
+extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The bitcell is 21.96 um2, over the plan's 15 um2. Each generator
+       device has its own diffusion and contacts, and the pull-ups' well
+       keeps 0.31 um from the N+ diffusion on each side.
+     - low
+     - None in this revision. The area is given against the budget in the
+       README.
+     - Figure hilrow_column.area_um2 of ``signoff run
+       signoff/column.toml``, run L.
+   * - L2
+     - The extracted read bitline carries 14.8 fF of wiring against the
+       9.6 fF estimate, and the read-path bench's slow cell read wrong at
+       the locked code at ss_cold.
+     - high
+     - Delay unit raised to 4.6 um square, switches widened in proportion
+       and the precharge device to 1.5 um (note "Guard step short on the
+       drawn bitline").
+     - Rows read_path_zero_slack and read_path_locked_errors at every
+       corner, and the ten mismatch samples at ss_cold.
+   * - L3
+     - The extraction renumbers the column's devices, so the leakage
+       bench's bitline share and the read-path bench's slow cell could no
+       longer name their devices.
+     - medium
+     - Both benches run through ``benches/run_deck.tcl``, which finds each
+       named cell device in the netlist that is run by its gate and
+       diffusion nets, and renames the cells' nodes to the extracted form.
+     - Rows cell_leakage and periphery_leakage, ``tests/leakage_state.test``,
+       and goals lock_agreement_tt to lock_agreement_fs_hot, which set the
+       read-path bench against the extracted macro.
+   * - L4
+     - The kit's KLayout deck takes LU.b from the nearest edge of an N+
+       area, where the specification asks that every part lie within
+       20 um of a substrate tie.
+     - low
+     - ``layout/kit_rules.tcl`` measures the farthest point of every N+
+       area.
+     - ``tests/kit_rules.test``, with ties at 19 and 21 um.

@@ -29,6 +29,8 @@ proc flipped_copy {} {
   foreach folder {cells benches signoff} {
     file copy [file join $root $folder] $copy
   }
+  file mkdir [file join $copy build layout]
+  file copy [file join $root build layout hilrow_column.gds] [file join $copy build layout]
   set name [file join $copy benches leakage_state.inc]
   set channel [open $name]
   set text [read $channel]
@@ -36,13 +38,13 @@ proc flipped_copy {} {
 
   set cell xcore.xcol5.xc9
   set text [replace_state $text $cell \
-    ".ic v($cell.q)=\{vdd*(1-checkerboard)\} v($cell.qb)=\{vdd*checkerboard\}" \
-    ".ic v($cell.q)=\{vdd*checkerboard\} v($cell.qb)=\{vdd*(1-checkerboard)\}"]
+    ".ic v(${cell}_q)=\{vdd*(1-checkerboard)\} v(${cell}_qb)=\{vdd*checkerboard\}" \
+    ".ic v(${cell}_q)=\{vdd*checkerboard\} v(${cell}_qb)=\{vdd*(1-checkerboard)\}"]
 
   set cell xcore.xcol2.xc4
   set text [replace_state $text $cell \
-    ".ic v($cell.q)=\{vdd*(1-checkerboard)\} v($cell.qb)=\{vdd*checkerboard\}" \
-    ".ic v($cell.q)=\{vdd\} v($cell.qb)=0"]
+    ".ic v(${cell}_q)=\{vdd*(1-checkerboard)\} v(${cell}_qb)=\{vdd*checkerboard\}" \
+    ".ic v(${cell}_q)=\{vdd\} v(${cell}_qb)=0"]
 
   set channel [open $name w]
   puts -nonewline $channel $text
@@ -53,7 +55,7 @@ proc flipped_copy {} {
 proc run_leakage {copy} {
   set out [file join $copy build signoff leakage]
   catch {exec sh -c "cd $copy && signoff sim signoff/hilrow.toml leakage --corner ff_hot --out $out" 2>@1}
-  set logs [glob -nocomplain [file join $out spec leakage ff_hot run.log]]
+  set logs [glob -nocomplain [file join $out spec leakage ff_hot command.log]]
   if {[llength $logs] != 1} {
     error "no run log of the leakage bench"
   }

@@ -160,7 +160,60 @@ cell with 4 sigma less read current. That step is the margin of the 224
 cells that calibration does not time, since it reads a 1, and so times the
 bitline, in only 32 cells of words 0 to 3.
 
-## 6. Set-up and verification
+## 6. Layout
+
+One column is drawn, as the specification asks: 16 cells, the precharge,
+the read sense with its flip-flop, and the write driver. The script
+`layout/hilrow_column.tcl` places the kit's devices through Magic's device
+generator, one instance a schematic device, and wires them by hand under
+ordinary logic rules. The bitcell is drawn once and placed 16 times,
+mirrored in pairs, so that each VSS rail with its substrate ties and each
+VDDA rail with its well ties serves two cells. The periphery sits below the
+array, and the bitlines pass from it to the array's Metal4 lines through a
+short junction.
+
+![Drawn column](doc/hilrow_column.png)
+
+The picture shows the column turned a quarter turn, array on the left and
+periphery on the right (`make layout-png`).
+
+The cell's devices stand in one row with their gates along the bitline,
+read stack at the left end. Wordlines run in Metal3, bitlines in Metal4,
+and Q and QB cross in Metal2. The sizes below are those of the drawn
+layout (run L, `signoff run signoff/column.toml`).
+
+| Item | Size | Plan |
+|---|---|---|
+| Bitcell | 10.12 x 2.17 um, 21.96 um2 | at most 15 um2 |
+| Periphery | 6.0 x 11.13 um, in a 10.12 um column | none |
+| Column | 10.12 x 47.85 um, 484.24 um2 | none |
+
+The cell misses the plan's 15 um2 by 46%. Every generator device carries
+its own diffusion and contacts, and the pull-ups' well needs 0.31 um to
+the N+ diffusion on each side, so the row of eight devices is 10 um long.
+
+The column is checked in Magic (`make drc`, full rules, zero errors) and in
+KLayout with the kit's deck, and netgen matches it to `cells/hilrow_column.sp`.
+The project's own script (`make rules`) measures LU.b and the wide-metal
+spacing. Extraction is capacitance only. The extracted wiring of the
+bitlines is given below (run L, at tt).
+
+| Net | Wiring |
+|---|---|
+| RBL | 14.8 fF |
+| WBL | 14.1 fF |
+| WBLB | 16.1 fF |
+| SENSE | 3.0 fF |
+
+The macro, leakage, read-path and fall-sequence benches simulate the
+extracted column in every column position. The leakage and read-path
+benches name devices inside the cells, so they run through
+`benches/run_deck.tcl`, which finds each such device in the extracted
+netlist by its gate and diffusion nets. The read-path bench's loads of the
+other 15 columns carry 15 times the column's extracted wordline and
+control wiring.
+
+## 7. Set-up and verification
 
 Hilrow needs ngspice 45, Verilator, Icarus Verilog, Yosys with `read_slang`,
 Tcl 8.6 with tcllib, Magic, Netgen, KLayout with its Python module in
@@ -191,7 +244,7 @@ cores, one core a simulation).
 `.ci/run` installs the Debian packages that the build uses, runs
 `make test`, and prints the CPU minutes that the test used.
 
-## 7. Files
+## 8. Files
 
 | Folder | Contents |
 |---|---|
