@@ -126,6 +126,11 @@ proc map_text {text} {
     return $text
 }
 
+# The header's parameters (a run's corner and its at = values) are stated
+# again after the deck's own defaults, since in ngspice the last .param of
+# a name holds.
+set header [slurp $env(SIGNOFF_HEADER)]
+set header_params [lsearch -all -inline -regexp [split $header "\n"] {^\.param\s}]
 set lines [split [slurp $deck_path] "\n"]
 set out [list [lindex $lines 0] \
     ".include $env(SIGNOFF_HEADER)" \
@@ -135,12 +140,17 @@ foreach path [lsort [glob cells/hilrow_*.sp]] {
     if {$path ne "cells/hilrow_column.sp"} { lappend out ".include $root/$path" }
 }
 foreach line [lrange $lines 1 end] {
+    if {[regexp -nocase {^\.end\s*$} $line]} {
+        lappend out {*}$header_params
+        set ended 1
+    }
     if {[regexp {^\.include\s+(\S+)} $line -> path]} {
         if {[string match benches/* $path]} { lappend out [map_text [slurp $path]] }
         continue
     }
     lappend out [map_text $line]
 }
+if {![info exists ended]} { fail "$deck_path has no .end line" }
 set text [string map [list BITLINE_DEVICES $bitline_devices] [join $out "\n"]]
 
 set name [file tail $deck_path]

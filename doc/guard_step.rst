@@ -98,3 +98,21 @@ ss_cold with slow_shift = 0.058) the least step is 0.013 ns over. The step
 spreads by 8% (one sigma) because the delay line has a single copy of the
 read stack. At the other four corners the least step clears the 66 mV
 cell by 0.067 ns or more.
+
+4. After the column was drawn
+=============================
+
+Run G predates the drawn column. The extracted read bitline is heavier
+than the schematic's estimate, so the delay unit was raised from 3.8 to
+4.6 um square (note "Guard step short on the drawn bitline"). The figures
+above no longer hold for the cells of this revision, and ``make
+guard-step`` has not been run on them. In single runs of the read-path
+bench on the extracted column, the least step at ss_cold is 0.592 ns and
+the 66 mV cell's extra time is 0.452 ns.
+
+One run of the ten mismatch samples at ss_cold lost its parameters on the
+way to the deck, so each sample carried the 66 mV cell in word 8 on top of
+its mismatch. One sample of the ten read word 8 wrong at its locked code.
+Its delay line gave a least step of 0.499 ns, against 0.592 ns nominal,
+and word 8's SENSE rose 0.18 ns before SAE. The rows judge the mismatch
+samples without the 66 mV cell, and those read every word right.
