@@ -3,7 +3,10 @@ Hilrow fall sequence, write then neighbour write then two reads
 * fall_sequence.sp    Order of the fall of CLK in the core
 * ============================================================================
 * Word 0 takes 0x5555 and word 1 takes 0xAAAA, then word 0 is read twice at
-* code 15, where SAE ends latest. Inputs change 1 ns after each rising edge.
+* code 10, the highest that calibration locks, where SAE ends latest in use.
+* At ss_cold SAE rises 8.6 ns after CLK at code 10, and each code adds about
+* 0.63 ns, so codes 13 to 15 would end past the high phase. Inputs change
+* 1 ns after each rising edge.
 
 * ----------------------------------------------------------------------------
 * Supplies and clock
@@ -46,7 +49,7 @@ XBOD odd  odd_s  vdd_bench 0 sg13g2_buf_4
 
 XCORE clk ren wen a0 lo lo lo
 + even odd even odd even odd even odd even odd even odd even odd even odd
-+ hi hi hi hi
++ lo hi lo hi
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
 + vdd_core vdda 0 hilrow_core
 
