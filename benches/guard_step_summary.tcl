@@ -3,9 +3,9 @@
 # ============================================================================
 # Usage: tclsh benches/guard_step_summary.tcl build/guard_step
 #
-# Reads the run log of every read-path run under the folder, and prints for
-# each corner the spread of the mismatch samples beside the nominal run's
-# slow-cell time. A run that printed no first passing code, or whose
+# Reads the command log of every read-path run under the folder, and prints
+# for each corner the spread of the mismatch samples beside the nominal
+# run's slow-cell time. A run that printed no first passing code, or whose
 # transient was aborted, counts as lost.
 
 set folder [lindex $argv 0]
@@ -45,7 +45,7 @@ set nominal [dict create]
 set lost    [dict create]
 foreach run [lsort $runs] {
   set tail [file tail $run]
-  set log [file join $run run.log]
+  set log [file join $run command.log]
   if {![regexp {^(tt|ss_cold|ff_hot|sf_cold|fs_hot)} $tail -> corner]} {
     puts stderr "run $tail names no corner"
     exit 1
