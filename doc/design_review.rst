@@ -292,3 +292,15 @@ extracted.
      - ``layout/kit_rules.tcl`` measures the farthest point of every N+
        area.
      - ``tests/kit_rules.test``, with ties at 19 and 21 um.
+   * - L5
+     - The fall-sequence bench timed the fall of WPCH_B after a write that
+       a read followed, and of PCH_B after the last read. On the
+       schematic both lines crossed half supply there; on the extracted
+       column, with 16 columns' wiring on them, they do not, and the
+       measures found nothing. At code 15 SAE at ss_cold now ends past
+       the high phase, so that read returned nothing.
+     - low
+     - The bench times each precharge before an access that needs it,
+       after the first write and after the first of two reads, and reads
+       at code 10, the highest that calibration locks.
+     - ``make fall-sequence`` (note "Fall-sequence bench runs").

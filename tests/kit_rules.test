@@ -6,6 +6,11 @@ package require tcltest 2.5
 namespace import ::tcltest::*
 
 set root   [file dirname [file dirname [file normalize [info script]]]]
+
+# scratch files under build/, out of the checkout
+set scratch [file join $root build tests kit_rules]
+file mkdir $scratch
+configure -tmpdir $scratch
 set script [file join $root layout kit_rules.tcl]
 set cases  [file join $root tests cases kit_rules]
 

@@ -6,6 +6,11 @@ namespace import ::tcltest::*
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 
+# scratch files under build/, out of the checkout
+set scratch [file join $root build tests leakage_state]
+file mkdir $scratch
+configure -tmpdir $scratch
+
 # ----------------------------------------------------------------------------
 # Copy with two cells in the wrong state
 # ----------------------------------------------------------------------------

@@ -6,6 +6,11 @@ package require tcltest 2.5
 namespace import ::tcltest::*
 
 set root   [file dirname [file dirname [file normalize [info script]]]]
+
+# scratch files under build/, out of the checkout
+set scratch [file join $root build tests macro_post]
+file mkdir $scratch
+configure -tmpdir $scratch
 set script [file join $root benches macro_post.tcl]
 set cases  [file join $root tests cases macro_post]
 
