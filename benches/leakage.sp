@@ -28,6 +28,11 @@ XBLO   lo        lo_s vdd_bench 0 sg13g2_buf_4
 
 .param checkerboard = 0
 
+* standby run, shortened only by the state test, which needs no settled
+* current
+.param standby = 3u
+.csparam standby = {standby}
+
 XCORE lo lo lo lo lo lo lo
 + lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo
 + lo lo lo lo
@@ -69,6 +74,8 @@ XL15 doutl15 dout15 vdd_bench 0 sg13g2_inv_1
 
 .control
 set num_threads=1
+let stop = standby
+let window = stop - 0.5e-6
 
 * write pass and read access devices of the 16 cells, by their path in the
 * column, filled in by benches/run_deck.tcl from the netlist that is run
@@ -96,7 +103,7 @@ foreach state 0 1
     end
   end
 
-  tran 1n 3u 0 50n
+  tran 1n $&stop 0 50n
   let least = 0.8 * v(vdd_bench)[0]
   let last  = length(time) - 1
 
@@ -111,9 +118,9 @@ foreach state 0 1
     end
   end
 
-  meas tran i_array   avg i(varray) from=2.5u to=3u
-  meas tran i_core    avg i(vcore)  from=2.5u to=3u
-  meas tran i_bitline avg bitline   from=2.5u to=3u
+  meas tran i_array   avg i(varray) from=$&window to=$&stop
+  meas tran i_core    avg i(vcore)  from=$&window to=$&stop
+  meas tran i_bitline avg bitline   from=$&window to=$&stop
   let const.bitline_na[$state]   = i_bitline / 256 * 1e9
   let const.cell_na[$state]      = (i_bitline - i_array) / 256 * 1e9
   let const.periphery_na[$state] = (-i_core - i_bitline) * 1e9

@@ -59,8 +59,8 @@ proc flipped_copy {} {
 
 proc run_leakage {copy} {
   set out [file join $copy build signoff leakage]
-  catch {exec sh -c "cd $copy && signoff sim signoff/hilrow.toml leakage --corner ff_hot --out $out" 2>@1}
-  set logs [glob -nocomplain [file join $out spec leakage ff_hot command.log]]
+  catch {exec sh -c "cd $copy && signoff sim signoff/hilrow.toml leakage --corner ff_hot --at standby=1e-6 --out $out" 2>@1}
+  set logs [glob -nocomplain [file join $out spec leakage ff_hot_standby_* command.log]]
   if {[llength $logs] != 1} {
     error "no run log of the leakage bench"
   }

@@ -44,54 +44,63 @@ subcircuit a file in `cells/`.
 
 ## 2. Results
 
-The table below holds the figures of this revision. Every figure is from
-the schematic with estimated wire loads. No column is drawn yet, so no
-figure is extracted, and the model is not built yet. Run B is `.ci/run`,
-which ends in `signoff run signoff/hilrow.toml`, on a fresh clone of
-revision 9140f70 with an empty HOME. This revision differs from it in
-documents and comments (with the context of the delay-line fault's patch),
-the pending list, the guard-step summary script and the crossings
-configuration. Run F is `make fall-sequence`, run C `make
-crossings` (note "Corner crossings") and run G `make guard-step` (note
-"Guard-step sizing"), each on the cells and benches of 9140f70. Margins
-are over 200 fixed-seed mismatch samples at 0.9 V.
+The table below holds the figures of this revision. The macro, leakage and
+read-path benches simulate the extracted column in every column position,
+with the timing block, row decoder and input latches as schematics, since
+only the column is drawn. Sign-off's table therefore calls the macro's
+rows "met on the schematic". The cell benches (hold and write margin) run
+on the schematic cell. The model is not built yet. Run K is `.ci/run`,
+which ends in `signoff run` on `signoff/column.toml` and
+`signoff/hilrow.toml`, on a fresh clone of revision 31e8228 with an empty
+HOME and the specification's folder beside it. This revision differs from
+it in documents, the pending list, the tests' scratch folder, a parameter
+of the leakage bench that only its state test shortens, and the
+fall-sequence bench's time-out. Run F2 is `make fall-sequence` (note
+"Fall-sequence bench runs"), run C `make crossings` (note "Corner
+crossings") and run G `make guard-step` (note "Guard-step sizing"), the
+last two on revision 9140f70, before the column was drawn. Margins are over
+200 fixed-seed mismatch samples at 0.9 V.
 
 | Figure | Specification | Value | Source | Run |
 |---|---|---|---|---|
-| Pattern errors, tt | 0 | 0 | schematic | B |
-| Pattern errors, ss_cold, ff_hot, sf_cold, fs_hot | 0 | 0, 0, 0, 0 | schematic | B |
-| Cycles from reset to lock, every corner run | at most 80 | 18 to 22 | schematic | B |
-| Locked code, tt, ss_cold, ff_hot, sf_cold, fs_hot | 3 to 10 (project row) | 3, 4, 3, 3, 4 | schematic | B |
-| First passing code of the read-path bench, same order | 2 to 9 (project row) | 2, 3, 2, 2, 3 | schematic | B |
-| First passing code, 10 mismatch samples at ss_cold | 2 to 9 (project row) | 2 to 3 | schematic | B |
-| Zero-slack margin, slow cell, worst corner (ss_cold) | at least 0 (project row) | 0.061 ns | schematic | B |
-| Read errors at the locked code, slow cell, every corner | 0 (project row) | 0 | schematic | B |
-| Least delay step, codes 2 to 10, 49 mismatch samples at ss_cold | at least a 4-sigma cell's extra time, 0.343 ns (plan) | 0.356 ns | schematic | G |
-| Read access, tt, 1.2 V | none | 1.185 ns | schematic | B |
-| Read access, ff_hot, 1.3 V | none | 0.863 ns | schematic | B |
-| Read access, fs_hot, 0.9 V | at most 8 ns (extracted) | 2.497 ns | schematic | B |
-| Read access, sf_cold, 0.9 V | at most 8 ns (extracted) | 3.010 ns | schematic | B |
-| Read access, ss_cold, 0.9 V | at most 8 ns (extracted) | 4.199 ns | schematic | B |
-| Read access, ss_cold, 1.2 V, 85 C (stretch) | under 4 ns | 1.551 ns | schematic | B |
-| Average power, tt, 50 MHz | at most 200 uW | 136.1 uW | schematic | B |
-| Hold margin, mean less 4 sigma, worst corner (ff_hot) | at least 60 mV | 293.2 mV | schematic | B |
-| Write margin, mean less 4 sigma, worst corner (sf_cold) | at least 100 mV | 202.1 mV | schematic | B |
-| Write margin, ss_cold, 0.8 V, mean and sigma (stretch) | at least 100 mV | 193.7 and 13.0 mV | schematic | B |
-| Cell standby leakage with the bitline share, ff, 1.3 V, 85 C | at most 2 nA | 0.972 nA (checkerboard) | schematic | B |
-| Periphery standby leakage, ff, 1.3 V, 85 C | reported | 1.52 uA | schematic | B |
-| Least fall-sequence step, ss_cold and ff_hot | none (budget 0.2 ns) | 0.601 and 0.276 ns | schematic | F, note "Fall-sequence bench runs" |
+| Pattern errors, tt | 0 | 0 | extracted column | K |
+| Pattern errors, ss_cold, ff_hot, sf_cold, fs_hot | 0 | 0, 0, 0, 0 | extracted column | K |
+| Cycles from reset to lock, every corner run | at most 80 | 18 to 22 | extracted column | K |
+| Locked code, tt, ss_cold, ff_hot, sf_cold, fs_hot | 3 to 10 (project row) | 3, 3, 3, 3, 4 | extracted column | K |
+| First passing code of the read-path bench, same order | 2 to 9 (project row) | 2, 2, 2, 2, 3 | extracted column | K |
+| First passing code, 10 mismatch samples at ss_cold | 2 to 9 (project row) | 2 to 3 | extracted column | K |
+| Zero-slack margin, slow cell, worst corner (ff_hot) | at least 0 (project row) | 0.147 ns | extracted column | K |
+| Read errors at the locked code, slow cell, every corner | 0 (project row) | 0 | extracted column | K |
+| Least delay step at ss_cold against the slow cell's extra time | the step at least a 4-sigma cell's extra time (plan) | 0.592 against 0.452 ns, one run; 50 samples not run since the unit changed | extracted column | `signoff sim` of the read-path bench on revision 31e8228 |
+| Read access, tt, 1.2 V | none | 1.556 ns | extracted column | K |
+| Read access, ff_hot, 1.3 V | none | 1.111 ns | extracted column | K |
+| Read access, fs_hot, 0.9 V | at most 8 ns (extracted) | 3.338 ns | extracted column | K |
+| Read access, sf_cold, 0.9 V | at most 8 ns (extracted) | 3.972 ns | extracted column | K |
+| Read access, ss_cold, 0.9 V | at most 8 ns (extracted) | 4.950 ns | extracted column | K |
+| Read access, ss_cold, 1.2 V, 85 C (stretch) | under 4 ns | 2.054 ns | extracted column | K |
+| Average power, tt, 50 MHz | at most 200 uW | 160.0 uW | extracted column | K |
+| Hold margin, mean less 4 sigma, worst corner (ff_hot) | at least 60 mV | 293.2 mV | schematic | K |
+| Write margin, mean less 4 sigma, worst corner (sf_cold) | at least 100 mV | 202.1 mV | schematic | K |
+| Write margin, ss_cold, 0.8 V, mean and sigma (stretch) | at least 100 mV | 193.7 and 13.0 mV | schematic | K |
+| Cell standby leakage with the bitline share, ff, 1.3 V, 85 C | at most 2 nA | 0.911 nA (all ones) | extracted column | K |
+| Periphery standby leakage, ff, 1.3 V, 85 C | reported | 1.57 uA | extracted column | K |
+| Least fall-sequence step, ss_cold and ff_hot | none (budget 0.2 ns) | FALL_SS and 0.269 ns | extracted column | F2 |
+| Column area, bitcell | cell at most 15 um2 (plan) | 484.24 um2, cell 21.96 um2 | layout | K |
 
-The read access at ss_cold is 4.20 ns, within the plan's budget of 4.5 ns,
-and the slow cell of the read-path bench (66 mV more threshold, 4 sigma or
-more of read current) reads right at the locked code at every corner. In run B the six macro runs ran side by side, one
-core each, and took 25 to 27 minutes each from deck to log, for 97
-to 101 cycles (4c + 85 for locked code c) at 65,494 to 73,092 transient
-iterations, about 700 a cycle. One read-path run took under 2 minutes
-(1 min 42 s at ss_cold, 16,727 and 13,802 iterations for the sweep and
-the locked reads). The whole of run B took 32 minutes on this machine's 8
-cores, and `.ci/run` printed 189.9 CPU minutes. The same run on a fresh
-clone of revision 6e70556 ended in SIGNOFF OPEN with the same open items
-in 32 minutes, and printed 195.3 CPU minutes.
+The read access at ss_cold is 4.95 ns, within the specification's 8 ns but
+over the plan's budget of 4.5 ns. It was 4.20 ns on the schematic column
+(run B, revision 9140f70). The drawn bitline is heavier than its estimate,
+and the larger delay unit that it needs puts the capturing edge later
+(note "Guard step short on the drawn bitline"). The slow cell of the
+read-path bench (66 mV more threshold, 4 sigma or more of read current)
+reads right at the locked code at every corner, and the read-path bench's
+first passing code plus one equals the macro's locked code at every
+corner. In run K the six macro runs ran side by side, one core each,
+beside four other macro runs and a fall-sequence run of this work, and
+took 28 to 29 minutes each from deck to log. In the separate runs of four
+of them (tt, ff_hot, sf_cold and fs_hot), each ngspice process used about
+25 CPU minutes. Run K took 36 minutes on this machine's 8 cores, and
+`.ci/run` printed 198.4 CPU minutes.
 
 Rows that are not met yet, and parts that are not built yet, are listed
 with their reasons in `signoff/pending`.
@@ -232,14 +241,15 @@ cores, one core a simulation).
 
 | Command | Does | Time | Results |
 |---|---|---|---|
-| `make` | builds the controller and bench driver for d_cosim and runs the macro bench at the typical corner, printing its figures and, every 10 cycles, its progress | about 27 minutes, from the macro runs of run B (not timed as a make run). `--corner tt` also runs the stretch row's case at 1.2 V and 85 C, side by side | `build/macro/` |
-| `make test` | draws the column and runs its Magic DRC, then the controller, cosim and measurement tests, then `signoff run` on each configuration in `signoff/` | 32 minutes on 8 cores and 190 to 195 CPU minutes (run B and its repeat, before the column was added) | `build/signoff/hilrow/`, `build/signoff/column/` |
+| `make` | builds the controller and bench driver for d_cosim and runs the macro bench at the typical corner, printing its figures and, every 10 cycles, its progress | about 29 minutes, from the macro runs of run K (not timed as a make run). `--corner tt` also runs the stretch row's case at 1.2 V and 85 C, side by side | `build/macro/` |
+| `make test` | draws the column and runs Magic's DRC and the project's rule script on it, then the controller, cosim, measurement and rule-script tests, then `signoff run` on each configuration in `signoff/` | 36 minutes on 8 cores beside other runs, 198.4 CPU minutes (run K) | `build/signoff/hilrow/`, `build/signoff/column/` |
 | `make fall-sequence` | runs the fall-sequence bench at ss_cold and ff_hot | 17 minutes, 20 CPU minutes (run F, beside other runs) | `build/fall_sequence/` |
-| `make guard-step` | runs the read-path bench with 50 mismatch samples at every corner and sums them up | 127 minutes on 8 cores beside other runs, 430 CPU minutes (run G) | `build/guard_step/summary.txt` |
-| `make crossings` | runs the butterfly, write-margin, read-path and fall-sequence benches at the corner crossings of `benches/crossings.toml` | 30 minutes beside other runs, whose load sent the two slow fall-sequence runs past their time-out (run C) | `build/crossings/spec/table.md` |
-| `make layout` | runs `layout/hilrow_column.tcl` in Magic, which draws the column | not timed yet | `build/layout/hilrow_column.gds`, `.mag` |
-| `make drc` | runs Magic's full rules (`drc(full)`) on the flattened column, prints the errors of each rule and their total, and fails on any error | under 1 second on a two-device test layout, not timed on the column yet | `build/drc/magic_drc.txt` |
-| `make layout-png` | draws the column's GDS with the kit's KLayout layer colours into an 800-pixel-wide picture | under 1 second on the same test layout | `doc/hilrow_column.png` |
+| `make guard-step` | runs the read-path bench with 50 mismatch samples at every corner and sums them up | 127 minutes on 8 cores beside other runs, 430 CPU minutes (run G, before the column was drawn; not run since) | `build/guard_step/summary.txt` |
+| `make crossings` | runs the butterfly, write-margin, read-path and fall-sequence benches at the corner crossings of `benches/crossings.toml` | 30 minutes beside other runs, whose load sent the two slow fall-sequence runs past their time-out (run C, before the column was drawn; not run since) | `build/crossings/spec/table.md` |
+| `make layout` | runs `layout/hilrow_column.tcl` in Magic, which draws the column and writes its GDS and .mag | 1.1 seconds | `build/layout/hilrow_column.gds`, `.mag` |
+| `make drc` | runs Magic's full rules (`drc(full)`) on the flattened column, prints the errors of each rule and their total, and fails on any error | 1.5 seconds | `build/drc/magic_drc.txt` |
+| `make rules` | measures LU.b and the wide-metal spacing on the column with `layout/kit_rules.tcl` | 0.9 seconds | printed |
+| `make layout-png` | draws the column's GDS with the kit's KLayout layer colours into an 800-pixel-wide picture | 0.3 seconds | `doc/hilrow_column.png` |
 
 `.ci/run` installs the Debian packages that the build uses, runs
 `make test`, and prints the CPU minutes that the test used.
@@ -252,6 +262,6 @@ cores, one core a simulation).
 | `rtl/` | the controller |
 | `benches/` | ngspice decks, the cosim bench driver and the macro measurement |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
-| `layout/` | the column's Magic script, Magic DRC and layout picture |
+| `layout/` | the column's Magic script, Magic DRC, the project's LU.b and wide-metal script, and the layout picture |
 | `tests/` | logic and measurement tests, test cases and planted faults |
 | `doc/` | design review findings and design notes |
