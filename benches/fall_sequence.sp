@@ -133,39 +133,41 @@ let steps[5] = step_pch
 let fall_step_min_ns = vecmin(steps)
 
 * read of word 0, 0x5555
+* The comparisons are written gt and ne, because > in a let line is taken
+* as a redirection of its output to a file.
 let errors = 0
 meas tran b0 find v(dout0) at=69n
-let errors = errors + ((b0 > half) <> 1)
+let errors = errors + ((b0 gt half) ne 1)
 meas tran b1 find v(dout1) at=69n
-let errors = errors + ((b1 > half) <> 0)
+let errors = errors + ((b1 gt half) ne 0)
 meas tran b2 find v(dout2) at=69n
-let errors = errors + ((b2 > half) <> 1)
+let errors = errors + ((b2 gt half) ne 1)
 meas tran b3 find v(dout3) at=69n
-let errors = errors + ((b3 > half) <> 0)
+let errors = errors + ((b3 gt half) ne 0)
 meas tran b4 find v(dout4) at=69n
-let errors = errors + ((b4 > half) <> 1)
+let errors = errors + ((b4 gt half) ne 1)
 meas tran b5 find v(dout5) at=69n
-let errors = errors + ((b5 > half) <> 0)
+let errors = errors + ((b5 gt half) ne 0)
 meas tran b6 find v(dout6) at=69n
-let errors = errors + ((b6 > half) <> 1)
+let errors = errors + ((b6 gt half) ne 1)
 meas tran b7 find v(dout7) at=69n
-let errors = errors + ((b7 > half) <> 0)
+let errors = errors + ((b7 gt half) ne 0)
 meas tran b8 find v(dout8) at=69n
-let errors = errors + ((b8 > half) <> 1)
+let errors = errors + ((b8 gt half) ne 1)
 meas tran b9 find v(dout9) at=69n
-let errors = errors + ((b9 > half) <> 0)
+let errors = errors + ((b9 gt half) ne 0)
 meas tran b10 find v(dout10) at=69n
-let errors = errors + ((b10 > half) <> 1)
+let errors = errors + ((b10 gt half) ne 1)
 meas tran b11 find v(dout11) at=69n
-let errors = errors + ((b11 > half) <> 0)
+let errors = errors + ((b11 gt half) ne 0)
 meas tran b12 find v(dout12) at=69n
-let errors = errors + ((b12 > half) <> 1)
+let errors = errors + ((b12 gt half) ne 1)
 meas tran b13 find v(dout13) at=69n
-let errors = errors + ((b13 > half) <> 0)
+let errors = errors + ((b13 gt half) ne 0)
 meas tran b14 find v(dout14) at=69n
-let errors = errors + ((b14 > half) <> 1)
+let errors = errors + ((b14 gt half) ne 1)
 meas tran b15 find v(dout15) at=69n
-let errors = errors + ((b15 > half) <> 0)
+let errors = errors + ((b15 gt half) ne 0)
 let sae_open = v(xcore.sae)[length(v(xcore.sae)) - 1]
 
 echo "fall_step_wde_ns = $&step_wde"

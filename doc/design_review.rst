@@ -262,7 +262,7 @@ extracted.
      - None in this revision. The area is given against the budget in the
        README.
      - Figure hilrow_column.area_um2 of ``signoff run
-       signoff/column.toml``, run L.
+       signoff/column.toml`` in run K (README).
    * - L2
      - The extracted read bitline carries 14.8 fF of wiring against the
        9.6 fF estimate, and the read-path bench's slow cell read wrong at
@@ -304,3 +304,14 @@ extracted.
        after the first write and after the first of two reads, and reads
        at code 10, the highest that calibration locks.
      - ``make fall-sequence`` (note "Fall-sequence bench runs").
+   * - L6
+     - The fall-sequence bench's read check stood in ngspice ``let`` lines,
+       where ``>`` redirects to a file, so it always counted 0. With the
+       check mended, the read of word 0 at code 10 right after two writes
+       returns 0x0000 at ss_cold, with SAE 2.5 ns after CLK.
+     - high
+     - The check uses ``gt`` and ``ne``. The early SAE comes from the
+       delay line's node, left low through the writes and only partly
+       restored in the 3 ns between REPL's fall and the read at code 10.
+       Not fixed yet (note "Fall-sequence bench runs").
+     - ``make fall-sequence``, run F2; open as fall_sequence_read.

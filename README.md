@@ -51,15 +51,16 @@ only the column is drawn. Sign-off's table therefore calls the macro's
 rows "met on the schematic". The cell benches (hold and write margin) run
 on the schematic cell. The model is not built yet. Run K is `.ci/run`,
 which ends in `signoff run` on `signoff/column.toml` and
-`signoff/hilrow.toml`, on a fresh clone of revision 31e8228 with an empty
+`signoff/hilrow.toml`, on a fresh clone of revision 3d07116 with an empty
 HOME and the specification's folder beside it. This revision differs from
-it in documents, the pending list, the tests' scratch folder, a parameter
-of the leakage bench that only its state test shortens, and the
-fall-sequence bench's time-out. Run F2 is `make fall-sequence` (note
-"Fall-sequence bench runs"), run C `make crossings` (note "Corner
-crossings") and run G `make guard-step` (note "Guard-step sizing"), the
-last two on revision 9140f70, before the column was drawn. Margins are over
-200 fixed-seed mismatch samples at 0.9 V.
+it in documents and in the fall-sequence bench's read check. An earlier
+`.ci/run` on revision 31e8228, before the tests' scratch folder and the
+leakage state test's shorter run, gave the same table. Run F2 is `make
+fall-sequence` on revision 3d07116 (note "Fall-sequence bench runs"), run
+C `make crossings` (note "Corner crossings") and run G `make guard-step`
+(note "Guard-step sizing"), the last two on revision 9140f70, before the
+column was drawn. Margins are over 200 fixed-seed mismatch samples at
+0.9 V.
 
 | Figure | Specification | Value | Source | Run |
 |---|---|---|---|---|
@@ -84,7 +85,8 @@ last two on revision 9140f70, before the column was drawn. Margins are over
 | Write margin, ss_cold, 0.8 V, mean and sigma (stretch) | at least 100 mV | 193.7 and 13.0 mV | schematic | K |
 | Cell standby leakage with the bitline share, ff, 1.3 V, 85 C | at most 2 nA | 0.911 nA (all ones) | extracted column | K |
 | Periphery standby leakage, ff, 1.3 V, 85 C | reported | 1.57 uA | extracted column | K |
-| Least fall-sequence step, ss_cold and ff_hot | none (budget 0.2 ns) | FALL_SS and 0.269 ns | extracted column | F2 |
+| Least fall-sequence step, ss_cold and ff_hot | none (budget 0.2 ns) | 0.573 and 0.269 ns | extracted column | F2 |
+| Wrong bits, fall-sequence read at code 10 right after two writes, ss_cold and ff_hot | 0 (project check, open) | 8 (read from its DOUT values) and 0 | extracted column | F2 |
 | Column area, bitcell | cell at most 15 um2 (plan) | 484.24 um2, cell 21.96 um2 | layout | K |
 
 The read access at ss_cold is 4.95 ns, within the specification's 8 ns but
@@ -95,12 +97,13 @@ and the larger delay unit that it needs puts the capturing edge later
 read-path bench (66 mV more threshold, 4 sigma or more of read current)
 reads right at the locked code at every corner, and the read-path bench's
 first passing code plus one equals the macro's locked code at every
-corner. In run K the six macro runs ran side by side, one core each,
-beside four other macro runs and a fall-sequence run of this work, and
-took 28 to 29 minutes each from deck to log. In the separate runs of four
-of them (tt, ff_hot, sf_cold and fs_hot), each ngspice process used about
-25 CPU minutes. Run K took 36 minutes on this machine's 8 cores, and
-`.ci/run` printed 198.4 CPU minutes.
+corner. In run K the six macro runs ran side by side, one core each, and
+took 23 to 25 minutes each from deck to log, for 97 to 101 cycles at
+61,653 to 67,015 transient iterations; no run came near the 45-minute
+mark. Run K took 32 minutes on this machine's 8 cores, beside one
+fall-sequence diagnosis run, and `.ci/run` printed 192.2 CPU minutes. The
+run on 31e8228 printed 198.4 while other runs of this work shared the
+machine.
 
 Rows that are not met yet, and parts that are not built yet, are listed
 with their reasons in `signoff/pending`.
@@ -189,7 +192,7 @@ periphery on the right (`make layout-png`).
 The cell's devices stand in one row with their gates along the bitline,
 read stack at the left end. Wordlines run in Metal3, bitlines in Metal4,
 and Q and QB cross in Metal2. The sizes below are those of the drawn
-layout (run L, `signoff run signoff/column.toml`).
+layout (run K, in its `signoff run signoff/column.toml`).
 
 | Item | Size | Plan |
 |---|---|---|
@@ -205,7 +208,7 @@ The column is checked in Magic (`make drc`, full rules, zero errors) and in
 KLayout with the kit's deck, and netgen matches it to `cells/hilrow_column.sp`.
 The project's own script (`make rules`) measures LU.b and the wide-metal
 spacing. Extraction is capacitance only. The extracted wiring of the
-bitlines is given below (run L, at tt).
+bitlines is given below (run K, at tt).
 
 | Net | Wiring |
 |---|---|
@@ -241,9 +244,9 @@ cores, one core a simulation).
 
 | Command | Does | Time | Results |
 |---|---|---|---|
-| `make` | builds the controller and bench driver for d_cosim and runs the macro bench at the typical corner, printing its figures and, every 10 cycles, its progress | about 29 minutes, from the macro runs of run K (not timed as a make run). `--corner tt` also runs the stretch row's case at 1.2 V and 85 C, side by side | `build/macro/` |
-| `make test` | draws the column and runs Magic's DRC and the project's rule script on it, then the controller, cosim, measurement and rule-script tests, then `signoff run` on each configuration in `signoff/` | 36 minutes on 8 cores beside other runs, 198.4 CPU minutes (run K) | `build/signoff/hilrow/`, `build/signoff/column/` |
-| `make fall-sequence` | runs the fall-sequence bench at ss_cold and ff_hot | 17 minutes, 20 CPU minutes (run F, beside other runs) | `build/fall_sequence/` |
+| `make` | builds the controller and bench driver for d_cosim and runs the macro bench at the typical corner, printing its figures and, every 10 cycles, its progress | about 25 minutes, from the macro runs of run K (not timed as a make run). `--corner tt` also runs the stretch row's case at 1.2 V and 85 C, side by side | `build/macro/` |
+| `make test` | draws the column and runs Magic's DRC and the project's rule script on it, then the controller, cosim, measurement and rule-script tests, then `signoff run` on each configuration in `signoff/` | 32 minutes on 8 cores, 192.2 CPU minutes (run K) | `build/signoff/hilrow/`, `build/signoff/column/` |
+| `make fall-sequence` | runs the fall-sequence bench at ss_cold and ff_hot | 26 minutes, 28.5 CPU minutes (run F2, beside other runs) | `build/fall_sequence/` |
 | `make guard-step` | runs the read-path bench with 50 mismatch samples at every corner and sums them up | 127 minutes on 8 cores beside other runs, 430 CPU minutes (run G, before the column was drawn; not run since) | `build/guard_step/summary.txt` |
 | `make crossings` | runs the butterfly, write-margin, read-path and fall-sequence benches at the corner crossings of `benches/crossings.toml` | 30 minutes beside other runs, whose load sent the two slow fall-sequence runs past their time-out (run C, before the column was drawn; not run since) | `build/crossings/spec/table.md` |
 | `make layout` | runs `layout/hilrow_column.tcl` in Magic, which draws the column and writes its GDS and .mag | 1.1 seconds | `build/layout/hilrow_column.gds`, `.mag` |
