@@ -73,4 +73,5 @@ passes. A fix must restore X in every low phase, or strengthen its
 precharge without the timestep stop that a 1.8 um device caused (note
 "Guard step short on the drawn bitline").
 
-This is open in the pending list as ``fall_sequence_read``.
+This is open in the pending list as ``fall_sequence_read``, with its own
+note, "Delay line unrestored before a read".
