@@ -187,6 +187,7 @@ set xtrtol=7
 
 save vdd clk sae dout xcol.sense rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7
 + rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 i(vstack) slow_vt
++ xtim.repl xtim.dlo xtim.sen
 let sweep_end = 10e-9 + 40e-9 * sweep_codes
 tran 0.1n $&sweep_end 0 0.5n
 rusage traniter
@@ -199,6 +200,7 @@ set shift = "$&shift"
 let half = v(vdd)[0] / 2
 let wrong = vector(16) * 0 + 1
 let sae_time = vector(16) * 0
+let line_time = vector(16) * 0
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   if $code < sweep_codes
     let wrong[$code] = 0
@@ -209,7 +211,10 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
       meas tran sae_rise when v(sae)=$&half rise=1 td=$&start
       meas tran level find v(dout) at=$&sample
       if $word = 0
+        meas tran replica_rise when v(xtim.repl)=$&half rise=1 td=$&start
+        meas tran line_rise when v(xtim.dlo)=$&half rise=1 td=$&start
         let sae_time[$code] = sae_rise - clk_rise
+        let line_time[$code] = line_rise - replica_rise
         if level < half
           let wrong[$code] = wrong[$code] + 1
         end
@@ -262,6 +267,29 @@ foreach code 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     echo "sae_code{$code}_ns = $&sae_ns"
   end
 end
+* Timing for the model, from the first read of the sweep. The delay line's
+* output is timed at every code, because SAE of a code that ends after the
+* read phase never rises. The SAE gate's own delay is added to each.
+let start = 9e-9
+meas tran clk_rise when v(clk)=$&half rise=1 td=$&start
+meas tran clk_fall when v(clk)=$&half fall=1 td=$&start
+meas tran wordline_rise when v(rwl0)=$&half rise=1 td=$&start
+meas tran replica_rise when v(xtim.repl)=$&half rise=1 td=$&start
+meas tran phase_end when v(xtim.sen)=$&half fall=1 td=$&clk_fall
+let gate = sae_time[0] - (replica_rise - clk_rise) - line_time[0]
+let wordline_ns = (wordline_rise - clk_rise) * 1e9
+let replica_ns = (replica_rise - clk_rise) * 1e9
+let read_end_ns = (phase_end - clk_fall) * 1e9
+echo "wordline_ns = $&wordline_ns"
+echo "replica_ns = $&replica_ns"
+echo "read_end_ns = $&read_end_ns"
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  if $code < sweep_codes
+    let delay_ns = (line_time[$code] + gate) * 1e9
+    echo "delay_code{$code}_ns = $&delay_ns"
+  end
+end
+
 set first = "$&first"
 set lock = "$&lock"
 set lock_step = "$&lock_step"
@@ -284,6 +312,7 @@ tran 0.1n 370n 0 0.5n
 rusage traniter
 let locked_errors = 0
 let capture = 1
+let capture_dout = 0
 let sense_time = vector(16) * 0
 foreach cycle 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 17
   let start = 9e-9 + 20e-9 * $cycle
@@ -308,6 +337,17 @@ foreach cycle 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 17
     let sense_time[$word] = sense_rise - wordline_rise
     if capture_rise - sense_rise < capture
       let capture = capture_rise - sense_rise
+    end
+  end
+
+  * DOUT falls in the read of word 1 and rises in the next
+  if $cycle > 0
+    if $cycle < 3
+      meas tran capture_rise when v(sae)=$half rise=1 td=$&start
+      meas tran dout_cross when v(dout)=$half cross=1 td=$&capture_rise
+      if dout_cross - capture_rise > capture_dout
+        let capture_dout = dout_cross - capture_rise
+      end
     end
   end
 end
@@ -339,6 +379,10 @@ echo "sense_time_ns = $&sense_time_ns"
 echo "capture_margin_ns = $&capture_margin_ns"
 echo "slow_extra_ns = $&slow_extra_ns"
 echo "zero_slack_margin_ns = $&zero_slack_margin_ns"
+let sense_slow_ns = sense_time[8] * 1e9
+let capture_dout_ns = capture_dout * 1e9
+echo "sense_slow_ns = $&sense_slow_ns"
+echo "capture_dout_ns = $&capture_dout_ns"
 .endc
 
 .end

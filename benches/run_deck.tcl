@@ -2,8 +2,9 @@
 # ============================================================================
 # run_deck.tcl    Runs a core deck on the netlist that sign-off supplies
 # ============================================================================
-# Usage: tclsh benches/run_deck.tcl DECK, as the command of a bench whose
-# cell is hilrow_column.
+# Usage: tclsh benches/run_deck.tcl DECK ?NAME=VALUE ...?, as the command of
+# a bench whose cell is hilrow_column. Each NAME=VALUE sets a parameter of
+# the deck after the corner's own.
 #
 # The extraction of the drawn column renumbers its devices and joins a
 # cell's nets with an underscore (xc3_q). A deck that names a cell's device
@@ -17,8 +18,15 @@ proc fail {message} {
     exit 1
 }
 
-if {[llength $argv] != 1} { fail "usage: run_deck.tcl DECK" }
+if {[llength $argv] < 1} { fail "usage: run_deck.tcl DECK ?NAME=VALUE ...?" }
 set deck_path [lindex $argv 0]
+set overrides {}
+foreach setting [lrange $argv 1 end] {
+    if {![regexp {^([a-z_][a-z0-9_]*)=(\S+)$} $setting -> name value]} {
+        fail "not a parameter setting: $setting"
+    }
+    lappend overrides ".param $name=$value"
+}
 foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR PDK_ROOT} {
     if {![info exists env($name)]} { fail "$name is not set" }
 }
@@ -141,7 +149,7 @@ foreach path [lsort [glob cells/hilrow_*.sp]] {
 }
 foreach line [lrange $lines 1 end] {
     if {[regexp -nocase {^\.end\s*$} $line]} {
-        lappend out {*}$header_params
+        lappend out {*}$header_params {*}$overrides
         set ended 1
     }
     if {[regexp {^\.include\s+(\S+)} $line -> path]} {
