@@ -7,7 +7,7 @@ COSIM   := build/hilrow_macro_cosim.so
 SOURCES := rtl/hilrow_controller.sv benches/hilrow_macro_driver.sv benches/hilrow_macro_cosim.sv
 
 .PHONY: all macro cosim test fall-sequence guard-step crossings layout drc \
-        rules layout-png clean
+        rules layout-png model shmoo shmoo-run shmoo-png clean
 
 all: macro
 
@@ -70,6 +70,43 @@ crossings:
 	  fall_sequence --out build/crossings
 
 # ----------------------------------------------------------------------------
+# Core model at the typical corner, and its drift shmoo
+# ----------------------------------------------------------------------------
+# make shmoo times the model at every point of supply, temperature and
+# process, records the parameters in model/drift_parameters.txt, and runs
+# the model on them. It takes about an hour on 3 cores. The picture needs
+# matplotlib, which is installed into build/venv.
+
+SHMOO_POINTS := --corner tt,ss_cold,ff_hot,sf_cold,fs_hot \
+                --at vdd=0.8,0.9,1.1,1.3 --at temp=-20,27,85
+SHMOO_RUN    ?= the last make shmoo
+
+model: layout
+	signoff sim $(CONFIG) model --corner tt --out build/model
+
+shmoo: layout
+	signoff sim $(CONFIG) model $(SHMOO_POINTS) -j 3 --out build/shmoo & run=$$!; \
+	while kill -0 $$run 2>/dev/null; do \
+	  sleep 60; \
+	  echo "shmoo: $$(ls build/shmoo/spec/model/*/model.log 2>/dev/null | wc -l) of 60 points"; \
+	done; \
+	wait $$run
+	tclsh model/drift_shmoo.tcl collect build/shmoo/spec/model model/drift_parameters.txt
+	$(MAKE) shmoo-run shmoo-png
+
+shmoo-run:
+	rm -rf build/drift
+	tclsh model/drift_shmoo.tcl run model/drift_parameters.txt build/drift
+
+shmoo-png: build/venv/bin/python
+	build/venv/bin/python model/shmoo_png.py build/drift/shmoo.csv doc/drift_shmoo.png \
+	  --run "$(SHMOO_RUN)"
+
+build/venv/bin/python:
+	python3 -m venv build/venv
+	build/venv/bin/pip install -q matplotlib
+
+# ----------------------------------------------------------------------------
 # Column layout, Magic DRC and picture
 # ----------------------------------------------------------------------------
 # Magic exits with 0 after a failed script, so every step is judged by the
@@ -114,6 +151,7 @@ test: layout drc rules
 	tclsh tests/macro_post.test
 	tclsh tests/leakage_state.test
 	tclsh tests/kit_rules.test
+	tclsh tests/drift_shmoo.test
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  signoff run $$config || exit 1; \
