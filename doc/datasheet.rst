@@ -1,0 +1,406 @@
+=====================================================
+Hilrow 16 x 16 8T SRAM macro, IHP SG13G2, datasheet
+=====================================================
+
+1. Design
+=========
+
+Hilrow is a 16-word by 16-bit synchronous SRAM for scratchpad and register
+storage. Its cell is an 8T cell, a 6T write port with a two-transistor read
+stack on a separate read bitline, so a read never disturbs the stored node
+and the cell is sized for write and retention alone. One word is one row,
+so every write drives all 16 columns and no cell is ever half selected.
+
+The sense enable (SAE) is timed by a replica read bitline, which trips as
+its own read stacks discharge it, and a 4-bit delay line that adds 0 to 15
+steps. The delay line is itself a small bitline discharged by a copy of the
+cell's read stack, so its step follows the cell's read current over supply
+and temperature. After reset the controller finds the shortest code at
+which four known words read back, adds one guard step and locks.
+
+The macro is built from the blocks below. Every analog block is a
+transistor-level SPICE subcircuit on the kit's sg13_lv devices, the decoder
+and the timing gates are sg13g2 standard cells, and the controller is
+SystemVerilog.
+
+::
+
+  user port --> hilrow_controller --> input latches --> hilrow_row_decoder --> RWL[15:0], WWL[15:0]
+                 (calibration,         (open after the                              |
+                  pass-through)         fall sequence)                              v
+  CLK --------> hilrow_sense_timing ------------------> 16 x hilrow_column -------> DOUT[15:0]
+                 fall sequence, phase control,          16 cells, precharge, read
+                 replica, delay line, SAE               sense, flip-flop, write driver
+
+CLK high is the access phase and CLK low the precharge phase. Bitlines are
+charged only in the low phase before the access that needs them and are
+otherwise parked (RBL at VSS) or released (WBL, WBLB), so in standby only
+the cross-coupled pair of each cell has the full supply across its off
+devices.
+
+2. Ports
+========
+
+The macro's ports are listed in the table below. The controller wraps the
+transistor core ``hilrow_core`` and drives its request and delay-code
+inputs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - in
+     - Clock, 50 MHz in every figure below. The high phase is the access
+   * - rst_n
+     - in
+     - Reset, active low, released at a rising edge of clk
+   * - u_ren, u_wen
+     - in
+     - Read and write request. A write has priority
+   * - u_addr[3:0]
+     - in
+     - Word address
+   * - u_din[15:0]
+     - in
+     - Write data
+   * - u_dout[15:0]
+     - out
+     - Read data. It changes once in a read, after SAE rises, and holds
+       through writes and idle cycles
+   * - cal_done
+     - out
+     - Calibration has ended and the user port drives the core
+   * - cal_fail
+     - out
+     - No code, or only code 15, passed. The delay code is then held at 15
+   * - cal_code[3:0]
+     - out
+     - Delay code in use, the locked code after cal_done
+   * - VDD
+     - supply
+     - Periphery, 0.9 to 1.3 V
+   * - VDDA
+     - supply
+     - Array, equal to VDD. A pin of its own for leakage tests
+   * - VSS
+     - supply
+     - Ground
+
+3. Timing
+=========
+
+3.1 Requests
+------------
+
+The core's inputs pass through latches that shut at the rising edge of
+CLK and open again only after the fall sequence of the previous access.
+Both precharges start only when the request has passed the open latches,
+so every request and its data must be valid at the core by the fall of CLK
+before the access. After cal_done the user port reaches the core with no
+register, and the same holds for it. The limits are given in the table
+below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+     - Source
+   * - Clock
+     - 50 MHz, 50% duty
+     - bench clock of every run
+   * - Setup of requests, to the fall of CLK before the access
+     - 0 ns (valid at the fall)
+     - address pass of the macro bench, requests changed just after the
+       fall of CLK, zero errors at every corner (extracted column, run K)
+   * - Hold of requests, after the rising edge of CLK
+     - FILL_HOLD
+     - FILL_HOLD_SOURCE
+   * - rst_n
+     - released at a rising edge of clk
+     - section 4
+
+3.2 Read access
+---------------
+
+Read access is the time from the rising edge of CLK at the core pin that
+samples a read to the latest 50% crossing of DOUT, over the 32 pattern
+reads of the macro bench after calibration, with each DOUT loaded by an
+inverter and 20 fF. The table below gives it at every corner, and the
+model's figure beside the macro's at the typical corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Supply, temperature
+     - Read access
+     - Limit
+     - Source
+     - Run
+   * - ss_cold
+     - 0.9 V, -20 C
+     - 4.950 ns
+     - at most 8 ns
+     - extracted column
+     - K
+   * - sf_cold
+     - 0.9 V, -20 C
+     - 3.972 ns
+     - at most 8 ns
+     - extracted column
+     - K
+   * - fs_hot
+     - 0.9 V, 85 C
+     - 3.338 ns
+     - at most 8 ns
+     - extracted column
+     - K
+   * - tt
+     - 1.2 V, 27 C
+     - 1.556 ns
+     - none
+     - extracted column
+     - K
+   * - tt
+     - 1.2 V, 27 C
+     - FILL_MODEL_ACCESS
+     - within 15% of the macro
+     - model
+     - FILL_MODEL_RUN
+   * - ff_hot
+     - 1.3 V, 85 C
+     - 1.111 ns
+     - none
+     - extracted column
+     - K
+   * - ss, stretch
+     - 1.2 V, 85 C
+     - 2.054 ns
+     - under 4 ns (stretch)
+     - extracted column
+     - K
+
+The column, with its 16 cells and periphery, is the extracted drawn
+layout in every column position. The timing block, the decoder and the
+input latches are schematics with estimated wire loads.
+
+3.3 Model of the core
+---------------------
+
+``model/hilrow_core_model.sv`` is a real-number SystemVerilog model of the
+core. It stores the words, gives a write priority over a read and holds
+DOUT between reads. For each read it compares the capture time, the
+replica's trip plus the delay line at the code, with the time at which
+SENSE is ready, the wordline plus the cell's read time, so a read at too
+short a code fails as it does on transistors. A capture that would come
+after the read phase has ended never comes. The parameters come from the
+read-path bench run over all 16 codes at the model bench's corner, whose
+column is extracted. The figures at the typical corner are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Meaning
+     - tt
+   * - wordline
+     - CLK rise to RWL rise
+     - FILL_P_wordline_ns
+   * - replica
+     - CLK rise to the replica's trip (REPL)
+     - FILL_P_replica_ns
+   * - delay, code 0
+     - REPL to the capturing SAE edge at code 0
+     - FILL_P_delay_code0_ns
+   * - delay, code 3
+     - the same at code 3, the locked code
+     - FILL_P_delay_code3_ns
+   * - delay, code 15
+     - the same at code 15
+     - FILL_P_delay_code15_ns
+   * - sense, nominal
+     - RWL rise to SENSE rise, latest nominal cell
+     - FILL_P_sense_nominal_ns
+   * - sense, slow
+     - the same for a cell with 66 mV more threshold on both read devices
+     - FILL_P_sense_slow_ns
+   * - capture to DOUT
+     - SAE rise to DOUT
+     - FILL_P_capture_dout_ns
+   * - read end
+     - CLK fall to the end of the read phase
+     - FILL_P_read_end_ns
+
+4. Calibration
+==============
+
+After rst_n is released the controller writes 0x5555 to word 0, 0xAAAA to
+words 1 and 2, and 0x5555 to word 3. It then reads the four words at
+DLY = 0, 1, 2 and so on, four reads for each code, and checks each result
+two edges after issuing it. The first code at which all four words read
+back is raised by one guard step and locked. If code 15 is the first to
+pass, or no code passes, cal_fail is set and the code is held at 15.
+cal_done rises on either outcome, at most 71 cycles after the release of
+reset.
+
+Every reset recalibrates and so overwrites words 0 to 3, which hold no data
+that survives a reset. rst_n must be released at a rising edge of clk,
+because a release in the low phase changes the requests while the input
+latches are open and can write outside words 0 to 3. The code is locked at
+the supply and temperature of the moment. The drift shmoo of section 5
+shows that it keeps reading right over the whole range.
+
+The locked code at every corner is given below, from the macro runs, with
+the first passing code of the read-path bench and of the model.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Locked code, macro
+     - Cycles to lock
+     - cal_fail
+     - First passing code, read-path bench
+   * - tt
+     - 3
+     - 18
+     - 0
+     - 2
+   * - ss_cold
+     - 3
+     - 18
+     - 0
+     - 2
+   * - ff_hot
+     - 3
+     - 18
+     - 0
+     - 2
+   * - sf_cold
+     - 3
+     - 18
+     - 0
+     - 2
+   * - fs_hot
+     - 4
+     - 22
+     - 0
+     - 3
+
+All figures in this table are from run K on the extracted column. The
+model at the typical corner locks code FILL_MODEL_CODE in FILL_MODEL_CYCLES
+cycles (run FILL_MODEL_RUN). The planted slip of the delay line's unit
+capacitor (section 9) makes the model lock code 2 and moves its read access
+from FILL_MODEL_ACCESS to 1.306 ns (run FM).
+
+5. Supply and temperature shmoo
+===============================
+
+The shmoo below comes from the model. At every point of supply (0.8, 0.9,
+1.1 and 1.3 V) and temperature (-20, 27 and 85 C) of each process corner
+the read-path bench times the model (run S). The model locks at each end
+of the supply and temperature range, and then reads word 8, whose cells
+are all 4 sigma slow, at every other point of the same process corner.
+Each square shows the code that the model locks at that point, and its
+colour whether the slow word reads right there after a lock at every end.
+
+.. image:: drift_shmoo.png
+
+FILL_SHMOO_TEXT
+
+6. Power and leakage
+====================
+
+Average power is taken from the core's VDD and VDDA over the 64 pattern
+cycles of the macro bench, alternating writes and reads at 50 MHz. Standby
+leakage is taken with the clock stopped low and no request, every cell in
+the state that turns its read driver on, with the worse of all-ones and
+checkerboard data. The cell figure is per bit and includes its share of
+the bitlines. The figures at every corner are given below.
+
+FILL_POWER_TABLE
+
+7. Cell margins
+===============
+
+The hold and wordline write margins are DC sweeps of one schematic cell at
+0.9 V, over 200 fixed-seed mismatch samples at each corner. The table
+gives mean less 4 sigma, from run K.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Hold margin
+     - Write margin
+   * - tt
+     - 346.7 mV
+     - 268.0 mV
+   * - ss_cold
+     - 378.6 mV
+     - 203.6 mV
+   * - ff_hot
+     - 293.2 mV
+     - 342.0 mV
+   * - sf_cold
+     - 351.9 mV
+     - 202.1 mV
+   * - fs_hot
+     - 300.1 mV
+     - 344.1 mV
+   * - Limit
+     - at least 60 mV
+     - at least 100 mV
+
+At 0.8 V (stretch) the least figures are 266.2 mV of hold margin (ff_hot)
+and 138.4 mV of write margin (sf_cold), also from run K.
+
+8. Layout
+=========
+
+One column is drawn in Magic from the kit's device generators under
+ordinary logic rules: 16 cells, the precharge, the read sense with its
+flip-flop and the write driver. It has zero DRC errors in Magic and in
+KLayout with the kit's deck, and netgen matches it to its schematic.
+
+.. image:: hilrow_column.png
+
+The sizes of the drawn layout are given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Size
+   * - Bitcell
+     - 10.12 x 2.17 um, 21.96 um2
+   * - Periphery of a column
+     - 6.0 x 11.13 um
+   * - Column
+     - 10.12 x 47.85 um, 484.24 um2
+   * - Array of 16 columns, without the timing block and decoder
+     - 161.92 x 47.85 um, 7748 um2
+
+The timing block, the decoder, the input latches and the controller are
+not drawn. The controller alone goes through the kit's OpenROAD flow
+(FILL_FLOW).
+
+9. Runs
+=======
+
+Every figure above names one of the runs below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - What was run
+   * - K
+     - ``.ci/run`` on a fresh clone of revision 3d07116, which ends in
+       ``signoff run`` on both configurations
+   * - FILL_RUNS
+     -
