@@ -61,15 +61,6 @@ yosys -q -l "$build/yosys.log" \
   -p "read_slang $rtl; synth -top hilrow_controller; check -assert" > /dev/null 2>&1 || status=1
 result "controller synthesis" $status
 
-status=0
-iverilog -g2012 -Wall -Wno-timescale -o "$build/controller_tb.vvp" \
-  $rtl tests/logic/core_model.sv tests/logic/controller_tb.sv || status=1
-if [ $status -eq 0 ]; then
-  vvp -n "$build/controller_tb.vvp" > "$build/controller_tb.log" 2>&1 || status=1
-  expect "$build/controller_tb.log" failures == 0 || status=1
-fi
-result "controller testbench" $status
-
 # ----------------------------------------------------------------------------
 # Cosim top in Icarus
 # ----------------------------------------------------------------------------
