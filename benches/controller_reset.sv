@@ -132,10 +132,9 @@ module controller_reset;
 
     rst_n = 1'b0;
     {u_ren, u_wen, u_addr, u_din} = {1'b1, 1'b1, 4'd7, 16'h1234};
-    @(posedge clk);
     phase    = "reset with known inputs";
     watching = 1'b1;
-    repeat (2) @(posedge clk);
+    repeat (3) @(posedge clk);
     phase = "calibration after known inputs";
     {u_ren, u_wen, u_addr, u_din} <= '0;
     calibrate(first_pass > 15 ? 15 : first_pass, 1'b0);
