@@ -84,8 +84,9 @@ A run listed as open is on the pending list of the sign-off configuration.
      - medium
      - cal_fail is set and DLY holds 15 when code 15 passes first or no code
        passes, and cal_done rises on either outcome.
-     - Controller testbench in ``tests/logic/run.sh``, first pass at codes
-       0, 5, 14 and 15 and with no passing code.
+     - Controller bench around the core model (note "Calibration
+       controller"), first pass at codes 0, 5, 14 and 15 and with no
+       passing code.
    * - 9
      - The leakage transient could start from metastable or unfavourable
        cell states.
@@ -186,10 +187,10 @@ A run listed as open is on the pending list of the sign-off configuration.
      - A reset released in the low phase could change the requests while
        the input latches are open.
      - low
-     - rst_n is released at a rising edge, in the controller testbench and
-       in the macro bench driver.
-     - Controller testbench in ``tests/logic/run.sh``, which also fails if
-       a request moves with the clock low between the release and
+     - rst_n is released at a rising edge, in the controller bench and in
+       the macro bench driver.
+     - Controller bench (note "Calibration controller"), which also fails
+       if a request moves with the clock low between the release and
        cal_done.
 
 2. Findings from the design work

@@ -172,6 +172,10 @@ cell with 4 sigma less read current. That step is the margin of the 224
 cells that calibration does not time, since it reads a 1, and so times the
 bitline, in only 32 cells of words 0 to 3.
 
+The controller's own bench and reset test, which run it in Icarus around
+the core model, and their results are described in note "Calibration
+controller".
+
 ## 6. Layout
 
 One column is drawn, as the specification asks: 16 cells, the precharge,
@@ -263,8 +267,8 @@ cores, one core a simulation).
 |---|---|
 | `cells/` | SPICE subcircuits, one block a file |
 | `rtl/` | the controller |
-| `benches/` | ngspice decks, the cosim bench driver and the macro measurement |
+| `benches/` | ngspice decks, the cosim bench driver, the macro measurement, and the controller's bench and reset test in Icarus with their runners |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `layout/` | the column's Magic script, Magic DRC, the project's LU.b and wide-metal script, and the layout picture |
 | `tests/` | logic and measurement tests, test cases and planted faults |
-| `doc/` | design review findings and design notes |
+| `doc/` | design review findings and design notes, the controller's among them |
