@@ -44,69 +44,76 @@ subcircuit a file in `cells/`.
 
 ## 2. Results
 
-The table below holds the figures of this revision. The macro, leakage and
-read-path benches simulate the extracted column in every column position,
+The table below holds the figures of this revision side by side with
+those of the schematic column and of the real-number model. The
+extracted figures simulate the drawn column in every column position,
 with the timing block, row decoder and input latches as schematics, since
-only the column is drawn. Sign-off's table therefore calls the macro's
-rows "met on the schematic". The cell benches (hold and write margin) run
-on the schematic cell. The model is not built yet. Run K is `.ci/run`,
-which ends in `signoff run` on `signoff/column.toml` and
-`signoff/hilrow.toml`, on a fresh clone of revision 3d07116 with an empty
-HOME and the specification's folder beside it. This revision differs from
-it in documents and in the fall-sequence bench's read check. An earlier
-`.ci/run` on revision 31e8228, before the tests' scratch folder and the
-leakage state test's shorter run, gave the same table. Run F2 is `make
-fall-sequence` on revision 3d07116 (note "Fall-sequence bench runs"), run
-C `make crossings` (note "Corner crossings") and run G `make guard-step`
-(note "Guard-step sizing"), the last two on revision 9140f70, before the
-column was drawn. Margins are over 200 fixed-seed mismatch samples at
-0.9 V.
+only the column is drawn; sign-off's table therefore calls the macro's
+rows "met on the schematic". The schematic figures are those of the last
+revision before the column was drawn, whose delay unit was smaller. The
+cell margins come from one schematic cell in every run. Margins are over
+200 fixed-seed mismatch samples at 0.9 V. The runs are named below the
+table.
 
-| Figure | Specification | Value | Source | Run |
+| Figure | Specification | Schematic | Extracted column | Model |
 |---|---|---|---|---|
-| Pattern errors, tt | 0 | 0 | extracted column | K |
-| Pattern errors, ss_cold, ff_hot, sf_cold, fs_hot | 0 | 0, 0, 0, 0 | extracted column | K |
-| Cycles from reset to lock, every corner run | at most 80 | 18 to 22 | extracted column | K |
-| Locked code, tt, ss_cold, ff_hot, sf_cold, fs_hot | 3 to 10 (project row) | 3, 3, 3, 3, 4 | extracted column | K |
-| First passing code of the read-path bench, same order | 2 to 9 (project row) | 2, 2, 2, 2, 3 | extracted column | K |
-| First passing code, 10 mismatch samples at ss_cold | 2 to 9 (project row) | 2 to 3 | extracted column | K |
-| Zero-slack margin, slow cell, worst corner (ff_hot) | at least 0 (project row) | 0.147 ns | extracted column | K |
-| Read errors at the locked code, slow cell, every corner | 0 (project row) | 0 | extracted column | K |
-| Least delay step at ss_cold against the slow cell's extra time | the step at least a 4-sigma cell's extra time (plan) | 0.592 against 0.452 ns, one run; 50 samples not run since the unit changed | extracted column | `signoff sim` of the read-path bench on revision 31e8228 |
-| Read access, tt, 1.2 V | none | 1.556 ns | extracted column | K |
-| Read access, ff_hot, 1.3 V | none | 1.111 ns | extracted column | K |
-| Read access, fs_hot, 0.9 V | at most 8 ns (extracted) | 3.338 ns | extracted column | K |
-| Read access, sf_cold, 0.9 V | at most 8 ns (extracted) | 3.972 ns | extracted column | K |
-| Read access, ss_cold, 0.9 V | at most 8 ns (extracted) | 4.950 ns | extracted column | K |
-| Read access, ss_cold, 1.2 V, 85 C (stretch) | under 4 ns | 2.054 ns | extracted column | K |
-| Average power, tt, 50 MHz | at most 200 uW | 160.0 uW | extracted column | K |
-| Hold margin, mean less 4 sigma, worst corner (ff_hot) | at least 60 mV | 293.2 mV | schematic | K |
-| Write margin, mean less 4 sigma, worst corner (sf_cold) | at least 100 mV | 202.1 mV | schematic | K |
-| Write margin, ss_cold, 0.8 V, mean and sigma (stretch) | at least 100 mV | 193.7 and 13.0 mV | schematic | K |
-| Cell standby leakage with the bitline share, ff, 1.3 V, 85 C | at most 2 nA | 0.911 nA (all ones) | extracted column | K |
-| Periphery standby leakage, ff, 1.3 V, 85 C | reported | 1.57 uA | extracted column | K |
-| Least fall-sequence step, ss_cold and ff_hot | none (budget 0.2 ns) | 0.573 and 0.269 ns | extracted column | F2 |
-| Wrong bits, fall-sequence read at code 10 right after two writes, ss_cold and ff_hot | 0 (project check, open) | 8 (read from its DOUT values) and 0 | extracted column | F2 |
-| Column area, bitcell | cell at most 15 um2 (plan) | 484.24 um2, cell 21.96 um2 | layout | K |
+| Pattern errors, tt | 0 | 0 (B) | 0 (K) | 0 (P) |
+| Pattern errors, ss_cold, ff_hot, sf_cold, fs_hot | 0 | 0, 0, 0, 0 (B) | 0, 0, 0, 0 (K) | |
+| Cycles from reset to lock, every corner run | at most 80 | 18 to 22 (B) | 18 to 22 (K) | 18 at tt (P) |
+| Locked code, tt, ss_cold, ff_hot, sf_cold, fs_hot | 3 to 10 (project row) | 3, 4, 3, 3, 4 (B) | 3, 3, 3, 3, 4 (K) | 3 at tt (P) |
+| First passing code, same order | 2 to 9 (project row) | 2, 3, 2, 2, 3 (B) | 2, 2, 2, 2, 3 (K) | 2 at tt (P) |
+| First passing code, 10 mismatch samples at ss_cold | 2 to 9 (project row) | 2 to 3 (B) | 2 to 3 (K) | |
+| Zero-slack margin, slow cell, worst corner | at least 0 (project row) | 0.061 ns, ss_cold (B) | 0.147 ns, ff_hot (K) | |
+| Least delay step at ss_cold against the slow cell's extra time | the step at least a 4-sigma cell's extra time (plan) | 0.356 against 0.343 ns, 49 samples (G) | 0.592 against 0.452 ns, one run (R) | |
+| Read access, tt, 1.2 V | within 15% of the model | 1.185 ns (B) | 1.556 ns (K) | MODEL_ACCESS (P), MODEL_ERROR from the extracted figure |
+| Read access, ff_hot, 1.3 V | none | 0.863 ns (B) | 1.111 ns (K) | |
+| Read access, fs_hot, 0.9 V | at most 8 ns (extracted) | 2.497 ns (B) | 3.338 ns (K) | |
+| Read access, sf_cold, 0.9 V | at most 8 ns (extracted) | 3.010 ns (B) | 3.972 ns (K) | |
+| Read access, ss_cold, 0.9 V | at most 8 ns (extracted) | 4.199 ns (B) | 4.950 ns (K) | |
+| Read access, ss_cold, 1.2 V, 85 C (stretch) | under 4 ns | 1.551 ns (B) | 2.054 ns (K) | |
+| Slow-cell read errors after a lock at either end of 0.9 to 1.3 V and -20 to 85 C, every process corner | 0 (project row) | | | DRIFT_ERRORS (S) |
+| The same with 0.8 V in the range (stretch) | 0 | | | DRIFT_STRETCH (S) |
+| March C- errors, tt | none | | MARCH_TRANSISTOR | MARCH_MODEL |
+| Average power, tt, 50 MHz | at most 200 uW | 136.1 uW (B) | 160.0 uW (K) | |
+| Hold margin, mean less 4 sigma, worst corner (ff_hot) | at least 60 mV | 293.2 mV (K) | | |
+| Write margin, mean less 4 sigma, worst corner (sf_cold) | at least 100 mV | 202.1 mV (K) | | |
+| Write margin, ss_cold, 0.8 V, mean and sigma (stretch) | at least 100 mV | 193.7 and 13.0 mV (K) | | |
+| Cell standby leakage with the bitline share, ff, 1.3 V, 85 C | at most 2 nA | 0.972 nA, checkerboard (B) | 0.911 nA, all ones (K) | |
+| Periphery standby leakage, ff, 1.3 V, 85 C | reported | 1.52 uA (B) | 1.57 uA (K) | |
+| Least fall-sequence step, ss_cold and ff_hot | none (budget 0.2 ns) | 0.601 and 0.276 ns (F) | 0.573 and 0.269 ns (F2) | |
+| Wrong bits, fall-sequence read at code 10 right after two writes, ss_cold and ff_hot | 0 (project check, open) | | 8 and 0 (F2) | |
+| Controller: routing violations, setup and hold slack at the slow and fast corners | 0, at least 0 | FLOW_FIGURES | | |
+| Column area, bitcell | cell at most 15 um2 (plan) | | 484.24 um2, cell 21.96 um2 (K) | |
+
+The runs are the following.
+
+| Run | What was run | Revision |
+|---|---|---|
+| N | `.ci/run` on a fresh clone with an empty HOME and the specification's folder beside it, ending in `signoff run` on `signoff/column.toml` and `signoff/hilrow.toml` | RUN_N_REVISION |
+| K | the same | 3d07116 |
+| B | the same, before the column was drawn | 9140f70 |
+| P | `signoff sim signoff/hilrow.toml model --corner tt` | a336159 |
+| S | `make shmoo`, the model bench at 60 points of supply, temperature and process, and the model on them | a336159 |
+| R | `signoff sim` of the read-path bench at ss_cold | 31e8228 |
+| F, F2 | `make fall-sequence` (note "Fall-sequence bench runs") | 9140f70, 3d07116 |
+| G | `make guard-step` (note "Guard-step sizing") | 9140f70 |
+| C | `make crossings` (note "Corner crossings") | 9140f70 |
+| RUN_OTHERS |
 
 The read access at ss_cold is 4.95 ns, within the specification's 8 ns but
-over the plan's budget of 4.5 ns. It was 4.20 ns on the schematic column
-(run B, revision 9140f70). The drawn bitline is heavier than its estimate,
-and the larger delay unit that it needs puts the capturing edge later
-(note "Guard step short on the drawn bitline"). The slow cell of the
+over the plan's budget of 4.5 ns. The drawn bitline is heavier than its
+estimate, and the larger delay unit that it needs puts the capturing edge
+later (note "Guard step short on the drawn bitline"). The slow cell of the
 read-path bench (66 mV more threshold, 4 sigma or more of read current)
 reads right at the locked code at every corner, and the read-path bench's
 first passing code plus one equals the macro's locked code at every
 corner. In run K the six macro runs ran side by side, one core each, and
 took 23 to 25 minutes each from deck to log, for 97 to 101 cycles at
-61,653 to 67,015 transient iterations; no run came near the 45-minute
-mark. Run K took 32 minutes on this machine's 8 cores, beside one
-fall-sequence diagnosis run, and `.ci/run` printed 192.2 CPU minutes. The
-run on 31e8228 printed 198.4 while other runs of this work shared the
-machine.
+61,653 to 67,015 transient iterations. RUN_N_TIME
 
-Rows that are not met yet, and parts that are not built yet, are listed
-with their reasons in `signoff/pending`.
+The datasheet (`doc/datasheet.rst`) gives every corner's figures. Rows
+that are not met yet, and parts that are not built yet, are listed with
+their reasons in `signoff/pending`.
 
 ## 3. Ports
 
