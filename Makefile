@@ -6,8 +6,8 @@ CONFIG  := signoff/hilrow.toml
 COSIM   := build/hilrow_macro_cosim.so
 SOURCES := rtl/hilrow_controller.sv benches/hilrow_macro_driver.sv benches/hilrow_macro_cosim.sv
 
-.PHONY: all macro cosim test fall-sequence guard-step crossings layout drc \
-        rules layout-png clean
+.PHONY: all macro cosim test fall-sequence input-path flow guard-step \
+        crossings layout drc rules layout-png clean
 
 all: macro
 
@@ -47,6 +47,21 @@ macro: $(COSIM)
 fall-sequence:
 	signoff sim $(CONFIG) fall_sequence --corner ss_cold,ff_hot \
 	  --out build/fall_sequence
+
+# ----------------------------------------------------------------------------
+# Core input path, for the controller's output delays
+# ----------------------------------------------------------------------------
+
+input-path:
+	signoff sim $(CONFIG) input_path --corner ss_cold,ff_hot,tt -j 2 \
+	  --out build/input_path
+
+# ----------------------------------------------------------------------------
+# Controller through the stock OpenROAD flow
+# ----------------------------------------------------------------------------
+
+flow:
+	flow/controller_flow.sh
 
 # ----------------------------------------------------------------------------
 # Guard step, 50 mismatch samples of the read path at every corner
