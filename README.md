@@ -143,8 +143,11 @@ REN, WEN, A, DIN and DLY must be valid at the fall of CLK before the access
 input latches' hold time after the rising edge. In the macro bench the
 patterns change every request 0.12 ns after the rising edge, which tests
 the hold time, and the address pass changes them after the fall of CLK,
-which is later than the setup allows. The controller's maximum output
-delay, which must keep its own requests within this, waits for its flow.
+which is later than the setup allows. The controller's flow holds its own
+requests to this window. Its output delays bring them to the core by the
+fall of CLK and keep them for the latches' measured hold time, and user
+requests, which pass through its multiplexer, must be valid 2 ns before
+the fall (note "Controller flow").
 
 | Parameter | Value |
 |---|---|
@@ -228,7 +231,8 @@ control wiring.
 ## 7. Set-up and verification
 
 Hilrow needs ngspice 45, Verilator, Icarus Verilog, Yosys with `read_slang`,
-Tcl 8.6 with tcllib, Magic, Netgen, KLayout with its Python module in
+OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, Tcl 8.6 with
+tcllib, Magic, Netgen, KLayout with its Python module in
 `$PYTHON_EXE`, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the
 sign-off command that judges the design against its specification.
 Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off.
@@ -245,8 +249,10 @@ cores, one core a simulation).
 | Command | Does | Time | Results |
 |---|---|---|---|
 | `make` | builds the controller and bench driver for d_cosim and runs the macro bench at the typical corner, printing its figures and, every 10 cycles, its progress | about 25 minutes, from the macro runs of run K (not timed as a make run). `--corner tt` also runs the stretch row's case at 1.2 V and 85 C, side by side | `build/macro/` |
-| `make test` | draws the column and runs Magic's DRC and the project's rule script on it, then the controller, cosim, measurement and rule-script tests, then `signoff run` on each configuration in `signoff/` | 32 minutes on 8 cores, 192.2 CPU minutes (run K) | `build/signoff/hilrow/`, `build/signoff/column/` |
+| `make test` | draws the column and runs Magic's DRC and the project's rule script on it, then the controller, cosim, measurement and rule-script tests, then `signoff run` on each configuration in `signoff/` | 32 minutes on 8 cores, 192.2 CPU minutes (run K, before the controller flow, which adds about a minute) | `build/signoff/hilrow/`, `build/signoff/column/` |
 | `make fall-sequence` | runs the fall-sequence bench at ss_cold and ff_hot | 26 minutes, 28.5 CPU minutes (run F2, beside other runs) | `build/fall_sequence/` |
+| `make input-path` | runs the input path bench at ss_cold, ff_hot and tt, whose hold and fall figures set the controller's output delays | 3.4 minutes on 2 cores, 5.1 CPU minutes (run IP1) | `build/input_path/` |
+| `make flow` | runs the controller through the stock OpenROAD flow from scratch, times it at the slow and fast corners, and prints its routing violations, slacks, area and cell count | 67 seconds on 2 threads, 1.3 CPU minutes (run CF1) | `build/flow/` |
 | `make guard-step` | runs the read-path bench with 50 mismatch samples at every corner and sums them up | 127 minutes on 8 cores beside other runs, 430 CPU minutes (run G, before the column was drawn; not run since) | `build/guard_step/summary.txt` |
 | `make crossings` | runs the butterfly, write-margin, read-path and fall-sequence benches at the corner crossings of `benches/crossings.toml` | 30 minutes beside other runs, whose load sent the two slow fall-sequence runs past their time-out (run C, before the column was drawn; not run since) | `build/crossings/spec/table.md` |
 | `make layout` | runs `layout/hilrow_column.tcl` in Magic, which draws the column and writes its GDS and .mag | 1.1 seconds | `build/layout/hilrow_column.gds`, `.mag` |
@@ -263,6 +269,7 @@ cores, one core a simulation).
 |---|---|
 | `cells/` | SPICE subcircuits, one block a file |
 | `rtl/` | the controller |
+| `flow/` | the controller's OpenROAD flow settings, constraints and driver |
 | `benches/` | ngspice decks, the cosim bench driver and the macro measurement |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `layout/` | the column's Magic script, Magic DRC, the project's LU.b and wide-metal script, and the layout picture |
