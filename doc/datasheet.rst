@@ -99,8 +99,9 @@ The core's inputs pass through latches that shut at the rising edge of
 CLK and open again only after the fall sequence of the previous access.
 Both precharges start only when the request has passed the open latches,
 so every request and its data must be valid at the core by the fall of CLK
-before the access. After cal_done the user port reaches the core with no
-register, and the same holds for it. The limits are given in the table
+before the access. After cal_done the user port reaches the core through
+the controller's multiplexer with no register, and the controller's flow
+keeps 2 ns of the half period for it. The limits are given in the table
 below.
 
 .. list-table::
@@ -112,13 +113,23 @@ below.
    * - Clock
      - 50 MHz, 50% duty
      - bench clock of every run
-   * - Setup of requests, to the fall of CLK before the access
+   * - Setup at the core pins, to the fall of CLK before the access
      - 0 ns (valid at the fall)
-     - address pass of the macro bench, requests changed just after the
-       fall of CLK, zero errors at every corner (extracted column, run K)
-   * - Hold of requests, after the rising edge of CLK
-     - FILL_HOLD
-     - FILL_HOLD_SOURCE
+     - address pass of the macro bench, whose requests change just after
+       the fall of CLK, with zero errors at every corner (extracted column,
+       run K)
+   * - Setup at the user port, to the fall of clk before the access
+     - 2 ns (valid 8 ns after the rising edge)
+     - input budget of the controller's flow, met with 1.379 ns of slack at
+       its slow corner (run CF1)
+   * - Hold at the core pins, after the rising edge of CLK
+     - -0.22 ns at ff_hot, -0.23 ns at tt, -0.40 ns at ss_cold
+     - input-path bench, the first change after the rise that no latch
+       takes (schematic, run IP1)
+   * - Hold at the user port, after the rising edge of clk
+     - 0 ns
+     - input budget of the controller's flow, met with 0.129 ns of slack at
+       its fast corner (run CF1)
    * - rst_n
      - released at a rising edge of clk
      - section 4
@@ -167,10 +178,10 @@ model's figure beside the macro's at the typical corner.
      - K
    * - tt
      - 1.2 V, 27 C
-     - FILL_MODEL_ACCESS
+     - 1.532 ns
      - within 15% of the macro
      - model
-     - FILL_MODEL_RUN
+     - P
    * - ff_hot
      - 1.3 V, 85 C
      - 1.111 ns
@@ -199,7 +210,9 @@ SENSE is ready, the wordline plus the cell's read time, so a read at too
 short a code fails as it does on transistors. A capture that would come
 after the read phase has ended never comes. The parameters come from the
 read-path bench run over all 16 codes at the model bench's corner, whose
-column is extracted. The figures at the typical corner are given below.
+column is extracted. The figures at the typical corner are given below,
+from run P. With them the model's read access is 1.532 ns, 1.6% below the
+extracted macro's 1.556 ns.
 
 .. list-table::
    :header-rows: 1
@@ -209,31 +222,31 @@ column is extracted. The figures at the typical corner are given below.
      - tt
    * - wordline
      - CLK rise to RWL rise
-     - FILL_P_wordline_ns
+     - 0.507 ns
    * - replica
      - CLK rise to the replica's trip (REPL)
-     - FILL_P_replica_ns
+     - 0.232 ns
    * - delay, code 0
      - REPL to the capturing SAE edge at code 0
-     - FILL_P_delay_code0_ns
+     - 0.380 ns
    * - delay, code 3
      - the same at code 3, the locked code
-     - FILL_P_delay_code3_ns
+     - 0.998 ns
    * - delay, code 15
      - the same at code 15
-     - FILL_P_delay_code15_ns
+     - 3.895 ns
    * - sense, nominal
      - RWL rise to SENSE rise, latest nominal cell
-     - FILL_P_sense_nominal_ns
+     - 0.351 ns
    * - sense, slow
      - the same for a cell with 66 mV more threshold on both read devices
-     - FILL_P_sense_slow_ns
+     - 0.395 ns
    * - capture to DOUT
      - SAE rise to DOUT
-     - FILL_P_capture_dout_ns
+     - 0.302 ns
    * - read end
      - CLK fall to the end of the read phase
-     - FILL_P_read_end_ns
+     - 0.992 ns
 
 4. Calibration
 ==============
@@ -292,10 +305,10 @@ the first passing code of the read-path bench and of the model.
      - 3
 
 All figures in this table are from run K on the extracted column. The
-model at the typical corner locks code FILL_MODEL_CODE in FILL_MODEL_CYCLES
-cycles (run FILL_MODEL_RUN). The planted slip of the delay line's unit
+model at the typical corner locks code 3 in 18
+cycles (run P). The planted slip of the delay line's unit
 capacitor (section 9) makes the model lock code 2 and moves its read access
-from FILL_MODEL_ACCESS to 1.306 ns (run FM).
+from 1.532 ns to 1.306 ns (run FM).
 
 5. Supply and temperature shmoo
 ===============================
@@ -322,7 +335,53 @@ the state that turns its read driver on, with the worse of all-ones and
 checkerboard data. The cell figure is per bit and includes its share of
 the bitlines. The figures at every corner are given below.
 
-FILL_POWER_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Supply, temperature
+     - Average power
+     - Cell leakage per bit
+     - Periphery leakage
+   * - tt
+     - 1.2 V, 27 C
+     - 160.0 uW (K)
+     - 0.025 nA (Q)
+     - 32.5 nA (Q)
+   * - ss_cold
+     - 0.9 V, -20 C
+     - 86.0 uW (K)
+     - 0.008 nA (Q)
+     - 2.8 nA (Q)
+   * - ff_hot
+     - 1.3 V, 85 C
+     - 201.3 uW (K)
+     - 0.911 nA (K)
+     - 1572 nA (K)
+   * - sf_cold
+     - 0.9 V, -20 C
+     - 87.0 uW (K)
+     - 0.006 nA (Q)
+     - 6.6 nA (Q)
+   * - fs_hot
+     - 0.9 V, 85 C
+     - 88.6 uW (K)
+     - 0.221 nA (Q)
+     - 205.6 nA (Q)
+   * - ss, stretch
+     - 1.2 V, 85 C
+     - 158.1 uW (K)
+     -
+     -
+
+Every figure is from the extracted column. The specification bounds
+average power at the typical corner (at most 200 uW) and cell leakage at
+ff_hot (at most 2 nA per bit). The power at ff_hot, 1.3 V, is above
+200 uW, where no limit applies. The cell figure is the worse of all-ones
+and checkerboard data at every corner, and the periphery leakage is that
+of the whole core from VDD (input latches, timing block, decoder and the
+16 columns' periphery), less the cells' share of the bitline current,
+without the controller.
 
 7. Cell margins
 ===============
