@@ -212,9 +212,13 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
       meas tran level find v(dout) at=$&sample
       if $word = 0
         meas tran replica_rise when v(xtim.repl)=$&half rise=1 td=$&start
+        let line_rise = 0
         meas tran line_rise when v(xtim.dlo)=$&half rise=1 td=$&start
         let sae_time[$code] = sae_rise - clk_rise
         let line_time[$code] = line_rise - replica_rise
+        if line_rise < replica_rise
+          let line_time[$code] = 20e-9
+        end
         if level < half
           let wrong[$code] = wrong[$code] + 1
         end
@@ -269,7 +273,10 @@ foreach code 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
 end
 * Timing for the model, from the first read of the sweep. The delay line's
 * output is timed at every code, because SAE of a code that ends after the
-* read phase never rises. The SAE gate's own delay is added to each.
+* read phase never rises. The SAE gate's own delay is added to each. A
+* delay line that does not end before the low phase restores it, at the
+* slow end of the shmoo's range, is given one period, which no read phase
+* reaches.
 let start = 9e-9
 meas tran clk_rise when v(clk)=$&half rise=1 td=$&start
 meas tran clk_fall when v(clk)=$&half fall=1 td=$&start
