@@ -2,12 +2,14 @@
 # Makefile    Build, macro run and tests of Hilrow
 # ============================================================================
 
-CONFIG  := signoff/hilrow.toml
-COSIM   := build/hilrow_macro_cosim.so
-SOURCES := rtl/hilrow_controller.sv benches/hilrow_macro_driver.sv benches/hilrow_macro_cosim.sv
+CONFIG        := signoff/hilrow.toml
+COSIM         := build/hilrow_macro_cosim.so
+SOURCES       := rtl/hilrow_controller.sv benches/hilrow_macro_driver.sv benches/hilrow_macro_cosim.sv
+MARCH_COSIM   := build/hilrow_march_cosim.so
+MARCH_SOURCES := rtl/hilrow_controller.sv benches/hilrow_march_driver.sv benches/hilrow_march_cosim.sv
 
-.PHONY: all macro cosim test fall-sequence guard-step crossings layout drc \
-        rules layout-png clean
+.PHONY: all macro cosim march march-model march-cosim test fall-sequence \
+        guard-step crossings layout drc rules layout-png clean
 
 all: macro
 
@@ -25,6 +27,14 @@ $(COSIM): $(SOURCES)
 	  $(addprefix ../../,$(SOURCES)) > vlnggen.log 2>&1
 	mv build/cosim/.so $@
 
+march-cosim: $(MARCH_COSIM)
+
+$(MARCH_COSIM): $(MARCH_SOURCES)
+	rm -rf build/march_cosim && mkdir -p build/march_cosim
+	cd build/march_cosim && ngspice vlnggen -- --top-module hilrow_march_cosim \
+	  $(addprefix ../../,$(MARCH_SOURCES)) > vlnggen.log 2>&1
+	mv build/march_cosim/.so $@
+
 # ----------------------------------------------------------------------------
 # Macro bench at the typical corner
 # ----------------------------------------------------------------------------
@@ -39,6 +49,39 @@ macro: $(COSIM)
 	  grep -h 'macro bench: cycle' build/macro/spec/macro/tt/run.log 2>/dev/null | tail -n 1; \
 	done; \
 	wait $$run
+
+# ----------------------------------------------------------------------------
+# March C- on the model and on the macro at the typical corner
+# ----------------------------------------------------------------------------
+# Both runs are judged by the driver's march_errors, since no sign-off row
+# reads the march bench.
+
+MODEL_PARAMETERS ?= build/model/spec/model/tt/model_parameters.txt
+MARCH_MODEL      := build/march_model
+MARCH_LOG        := build/march/spec/march/tt/run.log
+
+march: march-model layout $(MARCH_COSIM)
+	signoff sim $(CONFIG) march --corner tt --out build/march & run=$$!; \
+	while kill -0 $$run 2>/dev/null; do \
+	  sleep 30; \
+	  grep -h 'march test: cycle' $(MARCH_LOG) 2>/dev/null | tail -n 1; \
+	done; \
+	wait $$run
+	grep -qx 'march_errors = 0' $(MARCH_LOG) \
+	  || { echo "march: the macro run did not end with march_errors = 0" >&2; exit 1; }
+
+march-model:
+	test -f $(MODEL_PARAMETERS) \
+	  || { echo "march: no $(MODEL_PARAMETERS), run make model first" >&2; exit 1; }
+	rm -rf $(MARCH_MODEL) && mkdir -p $(MARCH_MODEL)
+	iverilog -g2012 -Wall -Wno-timescale -o $(MARCH_MODEL)/march_model_tb.vvp \
+	  rtl/hilrow_controller.sv benches/hilrow_march_driver.sv \
+	  model/hilrow_core_model.sv benches/march_model_tb.sv
+	vvp -n $(MARCH_MODEL)/march_model_tb.vvp +model_parameters=$(MODEL_PARAMETERS) \
+	  > $(MARCH_MODEL)/run.log 2>&1 || { cat $(MARCH_MODEL)/run.log; exit 1; }
+	grep -v 'march test: cycle' $(MARCH_MODEL)/run.log
+	grep -qx 'march_errors = 0' $(MARCH_MODEL)/run.log \
+	  || { echo "march: the model run did not end with march_errors = 0" >&2; exit 1; }
 
 # ----------------------------------------------------------------------------
 # Fall sequence at the slow and fast ends

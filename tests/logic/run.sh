@@ -11,7 +11,8 @@ benches="benches/hilrow_macro_driver.sv benches/hilrow_macro_cosim.sv"
 passed=0
 failed=0
 
-rm -rf "$build" build/cosim build/hilrow_macro_cosim.so
+rm -rf "$build" build/cosim build/hilrow_macro_cosim.so \
+  build/march_cosim build/hilrow_march_cosim.so
 mkdir -p "$build"
 
 # ----------------------------------------------------------------------------
@@ -127,6 +128,92 @@ cosim_case dout_on_write +dout_on_write \
                                    locked_code == 5 errors_before_address_pass == 32
 
 # ----------------------------------------------------------------------------
+# March cosim top in Icarus
+# ----------------------------------------------------------------------------
+# The march starts at edge 4c + 9 for locked code c and ends 161 edges
+# later. A dead core fails all 80 reads. An alias of two words or the write
+# data through to DOUT must fail, whether calibration sees it or not.
+
+status=0
+iverilog -g2012 -Wall -Wno-timescale -o "$build/march_tb.vvp" \
+  $rtl benches/hilrow_march_driver.sv benches/hilrow_march_cosim.sv \
+  tests/logic/core_model.sv tests/logic/march_tb.sv || status=1
+result "march testbench build" $status
+
+march_case() {
+  local name=$1 plusarg=$2 log="$build/march_$1.log" status=0
+  shift 2
+  vvp -n "$build/march_tb.vvp" "$plusarg" > "$log" 2>&1 || status=1
+  expect "$log" failures == 0 || status=1
+  while [ $# -gt 0 ]; do
+    expect "$log" "$1" "$2" "$3" || status=1
+    shift 3
+  done
+  result "march $name" $status
+}
+
+march_case good   +first_pass=4    march_errors == 0    calibration_fail == 0 \
+                                   locked_code  == 5    run_edges        == 190
+march_case code10 +first_pass=9    march_errors == 0    calibration_fail == 0 \
+                                   lock_cycles  == 46   locked_code      == 10 \
+                                   run_edges    == 210
+march_case dead   +dead            march_errors == 1280 calibration_fail == 1 \
+                                   locked_code  == 15   run_edges        == 234
+march_case stuck  +stuck           march_errors == 1280 calibration_fail == 1 \
+                                   lock_cycles  == 240  run_edges        == 240
+march_case early_dout +access_ns=0.1  march_errors == 0 calibration_fail == 0
+march_case late_dout  +access_ns=19.9 march_errors == 0 calibration_fail == 0
+
+march_case alias_a0 +alias_bit=0   march_errors '>=' 1  calibration_fail == 1
+march_case alias_a1 +alias_bit=1   march_errors '>=' 1  calibration_fail == 1
+march_case alias_a2 +alias_bit=2   march_errors '>=' 1  calibration_fail == 0 \
+                                   locked_code  == 5
+march_case alias_a3 +alias_bit=3   march_errors '>=' 1  calibration_fail == 0 \
+                                   locked_code  == 5
+march_case dout_on_write +dout_on_write \
+                                   march_errors '>=' 1  calibration_fail == 0
+
+# ----------------------------------------------------------------------------
+# March on the core model
+# ----------------------------------------------------------------------------
+# A slow word that reads 0x0000 fails its two reads of 0xFFFF. A missing
+# parameter file must stop make march-model.
+
+cases=tests/cases/march_model
+
+march_model_case() {
+  local name=$1 parameters=$2 log="$build/march_model_$1.log" status=0
+  shift 2
+  vvp -n "$build/march_model_tb.vvp" "+model_parameters=$parameters" "$@" \
+    > "$log" 2>&1 || status=1
+  echo "$status"
+}
+
+status=0
+iverilog -g2012 -Wall -Wno-timescale -o "$build/march_model_tb.vvp" \
+  $rtl benches/hilrow_march_driver.sv model/hilrow_core_model.sv \
+  benches/march_model_tb.sv || status=1
+result "march model build" $status
+
+status=$(march_model_case typical $cases/typical.txt)
+expect "$build/march_model_typical.log" march_errors     == 0   || status=1
+expect "$build/march_model_typical.log" calibration_fail == 0   || status=1
+expect "$build/march_model_typical.log" locked_code      == 1   || status=1
+expect "$build/march_model_typical.log" run_edges        == 174 || status=1
+result "march model typical" $status
+
+status=$(march_model_case slow_word_8 $cases/slow_cell.txt +slow_word=8)
+expect "$build/march_model_slow_word_8.log" march_errors     == 32 || status=1
+expect "$build/march_model_slow_word_8.log" calibration_fail == 0  || status=1
+result "march model slow word 8" $status
+
+status=0
+make -s march-model MODEL_PARAMETERS=$cases/missing.txt > "$build/march_model_missing.log" 2>&1 \
+  && status=1
+grep -q 'run make model first' "$build/march_model_missing.log" || status=1
+result "march model without parameters" $status
+
+# ----------------------------------------------------------------------------
 # Shared library and ngspice smoke deck
 # ----------------------------------------------------------------------------
 # The library is built by the Makefile's own rule, which checks for it.
@@ -134,6 +221,10 @@ cosim_case dout_on_write +dout_on_write \
 status=0
 make -s cosim > "$build/vlnggen.log" 2>&1 || status=1
 result "cosim library" $status
+
+status=0
+make -s march-cosim > "$build/march_vlnggen.log" 2>&1 || status=1
+result "march cosim library" $status
 
 status=0
 log="$build/cosim_smoke.log"
