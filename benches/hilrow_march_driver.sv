@@ -34,8 +34,8 @@ module hilrow_march_driver (
 
   // Solid backgrounds only. One word is one row and every column has its
   // own bitlines, so a checkerboard pass would mainly add coupling between
-  // neighbouring columns, and it would double a transistor run of about
-  // 50 CPU minutes.
+  // neighbouring columns, and it would double a transistor run of 44 CPU
+  // minutes at tt.
   localparam logic [15:0] ZERO = 16'h0000;
   localparam logic [15:0] ONE  = 16'hFFFF;
 

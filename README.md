@@ -59,7 +59,8 @@ leakage state test's shorter run, gave the same table. Run F2 is `make
 fall-sequence` on revision 3d07116 (note "Fall-sequence bench runs"), run
 C `make crossings` (note "Corner crossings") and run G `make guard-step`
 (note "Guard-step sizing"), the last two on revision 9140f70, before the
-column was drawn. Margins are over 200 fixed-seed mismatch samples at
+column was drawn. Run T1 is the transistor part of `make march` on
+revision f5d4bf2 (note "March C- test"). Margins are over 200 fixed-seed mismatch samples at
 0.9 V.
 
 | Figure | Specification | Value | Source | Run |
@@ -86,6 +87,7 @@ column was drawn. Margins are over 200 fixed-seed mismatch samples at
 | Cell standby leakage with the bitline share, ff, 1.3 V, 85 C | at most 2 nA | 0.911 nA (all ones) | extracted column | K |
 | Periphery standby leakage, ff, 1.3 V, 85 C | reported | 1.57 uA | extracted column | K |
 | Least fall-sequence step, ss_cold and ff_hot | none (budget 0.2 ns) | 0.573 and 0.269 ns | extracted column | F2 |
+| March C- errors, tt | 0 (project check) | 0 | extracted column | T1 (note "March C- test") |
 | Wrong bits, fall-sequence read at code 10 right after two writes, ss_cold and ff_hot | 0 (project check, open) | 8 (read from its DOUT values) and 0 | extracted column | F2 |
 | Column area, bitcell | cell at most 15 um2 (plan) | 484.24 um2, cell 21.96 um2 | layout | K |
 
@@ -245,7 +247,8 @@ cores, one core a simulation).
 | Command | Does | Time | Results |
 |---|---|---|---|
 | `make` | builds the controller and bench driver for d_cosim and runs the macro bench at the typical corner, printing its figures and, every 10 cycles, its progress | about 25 minutes, from the macro runs of run K (not timed as a make run). `--corner tt` also runs the stretch row's case at 1.2 V and 85 C, side by side | `build/macro/` |
-| `make test` | draws the column and runs Magic's DRC and the project's rule script on it, then the controller, cosim, measurement and rule-script tests, then `signoff run` on each configuration in `signoff/` | 32 minutes on 8 cores, 192.2 CPU minutes (run K) | `build/signoff/hilrow/`, `build/signoff/column/` |
+| `make test` | draws the column and runs Magic's DRC and the project's rule script on it, then the controller, cosim, march, measurement and rule-script tests, then `signoff run` on each configuration in `signoff/` | 32 minutes on 8 cores, 192.2 CPU minutes (run K) | `build/signoff/hilrow/`, `build/signoff/column/` |
+| `make march` | runs March C- on the controller and core model in Icarus, on the parameters that `make model` wrote at tt (or `MODEL_PARAMETERS=FILE`), then on the transistor macro at tt, printing its progress every 30 seconds; fails unless both runs end with `march_errors = 0` (note "March C- test") | under a second for the model, 44 minutes and 43.9 CPU minutes for the macro (run T1, beside other runs) | `build/march_model/run.log`, `build/march/` |
 | `make fall-sequence` | runs the fall-sequence bench at ss_cold and ff_hot | 26 minutes, 28.5 CPU minutes (run F2, beside other runs) | `build/fall_sequence/` |
 | `make guard-step` | runs the read-path bench with 50 mismatch samples at every corner and sums them up | 127 minutes on 8 cores beside other runs, 430 CPU minutes (run G, before the column was drawn; not run since) | `build/guard_step/summary.txt` |
 | `make crossings` | runs the butterfly, write-margin, read-path and fall-sequence benches at the corner crossings of `benches/crossings.toml` | 30 minutes beside other runs, whose load sent the two slow fall-sequence runs past their time-out (run C, before the column was drawn; not run since) | `build/crossings/spec/table.md` |
@@ -263,7 +266,7 @@ cores, one core a simulation).
 |---|---|
 | `cells/` | SPICE subcircuits, one block a file |
 | `rtl/` | the controller |
-| `benches/` | ngspice decks, the cosim bench driver and the macro measurement |
+| `benches/` | ngspice decks and the macro netlist that the macro and march decks share, the cosim bench drivers (the macro pattern and March C-) with their d_cosim tops, the model's March C- testbench, and the macro measurement |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `layout/` | the column's Magic script, Magic DRC, the project's LU.b and wide-metal script, and the layout picture |
 | `tests/` | logic and measurement tests, test cases and planted faults |
