@@ -73,7 +73,7 @@ table.
 | Read access, ss_cold, 1.2 V, 85 C (stretch) | under 4 ns | 1.551 ns (B) | 2.054 ns (K) | |
 | Slow-cell read errors after a lock at either end of 0.9 to 1.3 V and -20 to 85 C, every process corner | 0 (project row) | | | DRIFT_ERRORS (S) |
 | The same with 0.8 V in the range (stretch) | 0 | | | DRIFT_STRETCH (S) |
-| March C- errors, tt | none | | MARCH_TRANSISTOR | MARCH_MODEL |
+| March C- errors, tt | 0 (project check) | | 0 (T1, note "March C- test") | 0 (R2) |
 | Average power, tt, 50 MHz | at most 200 uW | 136.1 uW (B) | 160.0 uW (K) | |
 | Hold margin, mean less 4 sigma, worst corner (ff_hot) | at least 60 mV | 293.2 mV (K) | | |
 | Write margin, mean less 4 sigma, worst corner (sf_cold) | at least 100 mV | 202.1 mV (K) | | |
@@ -98,7 +98,11 @@ The runs are the following.
 | F, F2 | `make fall-sequence` (note "Fall-sequence bench runs") | 9140f70, 3d07116 |
 | G | `make guard-step` (note "Guard-step sizing") | 9140f70 |
 | C | `make crossings` (note "Corner crossings") | 9140f70 |
-| RUN_OTHERS |
+| Q | `signoff sim signoff/hilrow.toml leakage --corner tt,ss_cold,sf_cold,fs_hot` | 504a17a |
+| FM | `signoff sim signoff/hilrow.toml model --corner tt` on a copy with the delay-line fault's patch applied | a336159 |
+| T1, R2 | the transistor and model parts of `make march` (note "March C- test") | f5d4bf2, ad0abfc |
+| L | `signoff sim` of the controller bench and reset test (note "Calibration controller") | 90fd5bf |
+| IP1, CF1 | `make input-path` and `make flow` (note "Controller flow") | 1f980f9 |
 
 The read access at ss_cold is 4.95 ns, within the specification's 8 ns but
 over the plan's budget of 4.5 ns. The drawn bitline is heavier than its
@@ -260,7 +264,8 @@ cores, one core a simulation).
 | Command | Does | Time | Results |
 |---|---|---|---|
 | `make` | builds the controller and bench driver for d_cosim and runs the macro bench at the typical corner, printing its figures and, every 10 cycles, its progress | about 25 minutes, from the macro runs of run K (not timed as a make run). `--corner tt` also runs the stretch row's case at 1.2 V and 85 C, side by side | `build/macro/` |
-| `make test` | draws the column and runs Magic's DRC and the project's rule script on it, then the controller, cosim, measurement and rule-script tests, then `signoff run` on each configuration in `signoff/` | 32 minutes on 8 cores, 192.2 CPU minutes (run K, before the controller flow, which adds about a minute) | `build/signoff/hilrow/`, `build/signoff/column/` |
+| `make test` | draws the column and runs Magic's DRC and the project's rule script on it, then the controller, cosim, march, measurement and rule-script tests, then `signoff run` on each configuration in `signoff/` | 32 minutes on 8 cores, 192.2 CPU minutes (run K, before the controller flow, which adds about a minute) | `build/signoff/hilrow/`, `build/signoff/column/` |
+| `make march` | runs March C- on the controller and core model in Icarus, on the parameters that `make model` wrote at tt (or `MODEL_PARAMETERS=FILE`), then on the transistor macro at tt, printing its progress every 30 seconds; fails unless both runs end with `march_errors = 0` (note "March C- test") | under a second for the model, 44 minutes and 43.9 CPU minutes for the macro (run T1, beside other runs) | `build/march_model/run.log`, `build/march/` |
 | `make fall-sequence` | runs the fall-sequence bench at ss_cold and ff_hot | 26 minutes, 28.5 CPU minutes (run F2, beside other runs) | `build/fall_sequence/` |
 | `make input-path` | runs the input path bench at ss_cold, ff_hot and tt, whose hold and fall figures set the controller's output delays | 3.4 minutes on 2 cores, 5.1 CPU minutes (run IP1) | `build/input_path/` |
 | `make flow` | runs the controller through the stock OpenROAD flow from scratch, times it at the slow and fast corners, and prints its routing violations, slacks, area and cell count | 67 seconds on 2 threads, 1.3 CPU minutes (run CF1) | `build/flow/` |
@@ -281,7 +286,7 @@ cores, one core a simulation).
 | `cells/` | SPICE subcircuits, one block a file |
 | `rtl/` | the controller |
 | `flow/` | the controller's OpenROAD flow settings, constraints and driver |
-| `benches/` | ngspice decks, the cosim bench driver, the macro measurement, and the controller's bench and reset test in Icarus with their runners |
+| `benches/` | ngspice decks and the macro netlist that the macro and march decks share, the cosim bench drivers (the macro pattern and March C-) with their d_cosim tops, the model's March C- testbench, the macro measurement, and the controller's bench and reset test in Icarus with their runners |
 | `model/` | the core's real-number model, its testbenches, the drift shmoo and its recorded parameters |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `layout/` | the column's Magic script, Magic DRC, the project's LU.b and wide-metal script, and the layout picture |
