@@ -30,6 +30,8 @@ build() {
 
 build controller_parameters benches/controller_parameters.sv
 build controller_bench $sources
+build march_model_tb rtl/hilrow_controller.sv model/hilrow_core_model.sv \
+  benches/hilrow_march_driver.sv benches/march_model_tb.sv
 
 # ----------------------------------------------------------------------------
 # Cases
@@ -87,5 +89,35 @@ drop_address_bit_2      +first_pass=5 +drop_address_bit=2
 drop_address_bit_3      +first_pass=5 +drop_address_bit=3
 dout_on_write           +first_pass=5 +dout_on_write
 CASES
+
+# ----------------------------------------------------------------------------
+# March C- on the model
+# ----------------------------------------------------------------------------
+# The march driver's own checks judge it, after a lock at code 6.
+
+name=march_c_minus
+parameters="$run/$name.parameters"
+log="$run/$name.log"
+if ! vvp -n "$run/controller_parameters.vvp" +model_parameters="$parameters" +first_pass=5 \
+     > "$run/$name.parameters.log" 2>&1 ||
+   ! vvp -n "$run/march_model_tb.vvp" +model_parameters="$parameters" > "$log" 2>&1; then
+  tail -n 20 "$log" >&2
+  echo "controller_bench: case $name did not run" >&2
+  exit 1
+fi
+errors=$(grep -E '^march_errors = [0-9]+$' "$log")
+fail_flag=$(grep -E '^calibration_fail = [01]$' "$log")
+code=$(grep -E '^locked_code = [0-9]+$' "$log")
+if [ "$(printf '%s\n' "$errors" "$fail_flag" "$code" | grep -c .)" -ne 3 ]; then
+  tail -n 20 "$log" >&2
+  echo "controller_bench: case $name gave no figures" >&2
+  exit 1
+fi
+if [ "${errors#*= }" = 0 ] && [ "${fail_flag#*= }" = 0 ] && [ "${code#*= }" = 6 ]; then
+  echo "case $name: pass"
+else
+  echo "case $name: fail ($errors, $fail_flag, $code)"
+  failures=$((failures + 1))
+fi
 
 echo "failures = $failures"

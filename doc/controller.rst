@@ -208,6 +208,11 @@ second.
      - f = 5, write data on DOUT 1 ns after each write until the next read
      - detected
      - pass, 96 DOUT hold errors
+   * - march_c_minus
+     - f = 5, March C- with solid data after the lock (note "March C- test")
+     - code 6, no march errors
+     - not in run L. Added later, it passed in the run of the bench's
+       script on revision 75901fb and in run N
 
 Run L gave ``failures = 0``. Calibration writes and reads words 0 to 3
 only, so A2 and A3 are seen by the driver's address pass alone.
