@@ -6,6 +6,11 @@
 # The read-path deck runs at the bench's corner on the netlist that sign-off
 # supplies, over all 16 codes and with the 4 sigma slow cell, and its block
 # times become the parameters of the model.
+#
+# SENSE counts as ready when the flip-flop's master node has taken it, at
+# half supply. SENSE's own crossing put the model's first passing code one
+# below the read-path bench's at sf_cold and fs_hot, and the master node's
+# crossing gave the bench's code at tt, ss_cold, sf_cold and fs_hot.
 
 proc fail {message} {
     puts stderr "model_bench: $message"
@@ -56,8 +61,8 @@ set block [figures $log]
 
 set parameters [list \
     wordline_ns      [number $block wordline_ns] \
-    sense_nominal_ns [number $block sense_time_ns] \
-    sense_slow_ns    [number $block sense_slow_ns] \
+    sense_nominal_ns [number $block master_nominal_ns] \
+    sense_slow_ns    [number $block master_slow_ns] \
     replica_ns       [number $block replica_ns] \
     read_end_ns      [number $block read_end_ns] \
     capture_dout_ns  [number $block capture_dout_ns]]

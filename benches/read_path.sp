@@ -187,7 +187,7 @@ set xtrtol=7
 
 save vdd clk sae dout xcol.sense rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7
 + rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 i(vstack) slow_vt
-+ xtim.repl xtim.dlo xtim.sen
++ xtim.repl xtim.dlo xtim.sen xcol.xsl.m xcol.xsl.mb
 let sweep_end = 10e-9 + 40e-9 * sweep_codes
 tran 0.1n $&sweep_end 0 0.5n
 rusage traniter
@@ -321,6 +321,8 @@ let locked_errors = 0
 let capture = 1
 let capture_dout = 0
 let sense_time = vector(16) * 0
+let master_time = vector(16) * 0
+let keeper_time = vector(16) * 0
 foreach cycle 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 17
   let start = 9e-9 + 20e-9 * $cycle
   let sample = start + 10.5e-9
@@ -341,7 +343,11 @@ foreach cycle 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 17
     meas tran wordline_rise when v(rwl$word)=$half rise=1 td=$&start
     meas tran sense_rise when v(xcol.sense)=$half rise=1 td=$&start
     meas tran capture_rise when v(sae)=$half rise=1 td=$&start
+    meas tran master_fall when v(xcol.xsl.m)=$half fall=1 td=$&start
+    meas tran keeper_rise when v(xcol.xsl.mb)=$half rise=1 td=$&start
     let sense_time[$word] = sense_rise - wordline_rise
+    let master_time[$word] = master_fall - wordline_rise
+    let keeper_time[$word] = keeper_rise - wordline_rise
     if capture_rise - sense_rise < capture
       let capture = capture_rise - sense_rise
     end
@@ -387,6 +393,24 @@ echo "capture_margin_ns = $&capture_margin_ns"
 echo "slow_extra_ns = $&slow_extra_ns"
 echo "zero_slack_margin_ns = $&zero_slack_margin_ns"
 let sense_slow_ns = sense_time[8] * 1e9
+let master_latest = 0
+let keeper_latest = 0
+foreach word 0 2 3 4 5 6 7 9 10 11 12 13 14 15
+  if master_time[$word] > master_latest
+    let master_latest = master_time[$word]
+  end
+  if keeper_time[$word] > keeper_latest
+    let keeper_latest = keeper_time[$word]
+  end
+end
+let master_nominal_ns = master_latest * 1e9
+let master_slow_ns = master_time[8] * 1e9
+let keeper_nominal_ns = keeper_latest * 1e9
+let keeper_slow_ns = keeper_time[8] * 1e9
+echo "master_nominal_ns = $&master_nominal_ns"
+echo "master_slow_ns = $&master_slow_ns"
+echo "keeper_nominal_ns = $&keeper_nominal_ns"
+echo "keeper_slow_ns = $&keeper_slow_ns"
 let capture_dout_ns = capture_dout * 1e9
 echo "sense_slow_ns = $&sense_slow_ns"
 echo "capture_dout_ns = $&capture_dout_ns"

@@ -117,7 +117,7 @@ proc map_text {text} {
     global extracted
     if {$extracted} {
         regsub -all {(xc[0-9]+|xc\{\$r\})\.(qb?|rs)\M} $text {\1_\2} text
-        regsub -all {xsl\.(m|s)\M} $text {xsl_\1} text
+        regsub -all {xsl\.([a-z_]+)\M} $text {xsl_\1} text
         set out {}
         set start 0
         while {[regexp -start $start -indices {xc([0-9]+)\.(x[a-z0-9]+)\.nsg13} $text all row device]} {
@@ -129,7 +129,7 @@ proc map_text {text} {
         set text $out
     } else {
         regsub -all {(xc[0-9]+)_(qb?|rs)\M} $text {\1.\2} text
-        regsub -all {xsl_(m|s)\M} $text {xsl.\1} text
+        regsub -all {xsl_([a-z_]+)\M} $text {xsl.\1} text
     }
     return $text
 }

@@ -20,8 +20,11 @@ module hilrow_core_model (
   // at the 50% crossings and CLK at the core pin.
   //
   //   wordline      CLK rise to RWL rise, decoder and wordline driver
-  //   sense_nominal RWL rise to SENSE rise, nominal cell
-  //   sense_slow    RWL rise to SENSE rise, cell with 4 sigma less current
+  //   sense_nominal RWL rise to SENSE ready, latest nominal cell
+  //   sense_slow    RWL rise to SENSE ready, cell with 4 sigma less current
+  //
+  // SENSE is ready when the master of the column's flip-flop has taken it
+  // (its node M at half supply), which is what a capture needs.
   //   replica       CLK rise to REPL rise, the replica's trip
   //   delay[c]      REPL rise to the capturing SAE rise at code c
   //   read_end      CLK fall to the end of the read phase that gates SAE

@@ -158,12 +158,16 @@ which is later than the setup allows. The controller's flow holds its own
 requests to this window. Its output delays bring them to the core by the
 fall of CLK and keep them for the latches' measured hold time, and user
 requests, which pass through its multiplexer, must be valid 2 ns before
-the fall (note "Controller flow").
+the fall (note "Controller flow"). The datasheet (`doc/datasheet.rst`)
+gives the timing at every corner.
 
 | Parameter | Value |
 |---|---|
 | Clock | 50 MHz, 50% duty |
-| Setup of requests and data | valid at the fall of CLK before the access |
+| Setup at the core pins | valid at the fall of CLK before the access |
+| Setup at the user port | valid 2 ns before the fall of clk |
+| Hold at the core pins | -0.22 ns at ff_hot, the worst corner (run IP1) |
+| Hold at the user port | 0 ns |
 | Read access | rising edge of CLK to DOUT, see section 2 |
 | Reset | rst_n released at a rising edge of CLK |
 
