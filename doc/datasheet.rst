@@ -207,7 +207,9 @@ core. It stores the words, gives a write priority over a read and holds
 DOUT between reads. For each read it compares the capture time, the
 replica's trip plus the delay line at the code, with the time at which
 SENSE is ready, the wordline plus the cell's read time, so a read at too
-short a code fails as it does on transistors. A capture that would come
+short a code fails as it does on transistors. SENSE counts as ready when
+the master of the column's flip-flop has taken it, its node M at half
+supply, because that is what a capture needs. A capture that would come
 after the read phase has ended never comes. The parameters come from the
 read-path bench run over all 16 codes at the model bench's corner, whose
 column is extracted. The figures at the typical corner are given below,
@@ -236,11 +238,11 @@ extracted macro's 1.556 ns.
      - the same at code 15
      - 3.895 ns
    * - sense, nominal
-     - RWL rise to SENSE rise, latest nominal cell
-     - 0.351 ns
+     - RWL rise to SENSE ready, latest nominal cell
+     - 0.449 ns
    * - sense, slow
      - the same for a cell with 66 mV more threshold on both read devices
-     - 0.395 ns
+     - 0.492 ns
    * - capture to DOUT
      - SAE rise to DOUT
      - 0.302 ns
@@ -304,7 +306,10 @@ the first passing code of the read-path bench and of the model.
      - 0
      - 3
 
-All figures in this table are from run K on the extracted column. The
+All figures in this table are from run K on the extracted column. After
+the lock, March C- with solid data reads every word right on the
+transistor macro at tt (run T1, locked code 3) and on the model (the
+controller bench in run N). The
 model at the typical corner locks code 3 in 18
 cycles (run P). The planted slip of the delay line's unit
 capacitor (section 9) makes the model lock code 2 and moves its read access
@@ -444,9 +449,12 @@ The sizes of the drawn layout are given below.
    * - Array of 16 columns, without the timing block and decoder
      - 161.92 x 47.85 um, 7748 um2
 
-The timing block, the decoder, the input latches and the controller are
-not drawn. The controller alone goes through the kit's OpenROAD flow
-(FILL_FLOW).
+The timing block, the decoder and the input latches are not drawn. The
+controller goes through the kit's stock OpenROAD flow on its own, with
+303 cells in 4233 um2 on a die of 143.4 x 143.4 um, no routing violation,
+and 1.379 and 0.373 ns of setup and hold slack at the slow corner and
+1.624 and 0.129 ns at the fast corner, each with a 5% derate (run CF1,
+note "Controller flow").
 
 9. Runs
 =======
@@ -461,5 +469,24 @@ Every figure above names one of the runs below.
    * - K
      - ``.ci/run`` on a fresh clone of revision 3d07116, which ends in
        ``signoff run`` on both configurations
-   * - FILL_RUNS
-     -
+   * - N
+     - ``.ci/run`` on a fresh clone of revision RUN_N_REVISION, the same
+   * - B
+     - the same on revision 9140f70, before the column was drawn
+   * - P
+     - ``signoff sim signoff/hilrow.toml model --corner tt`` on revision
+       45bce3b
+   * - S
+     - ``make shmoo`` on revision 45bce3b, the model bench at 60
+       points of supply, temperature and process, and the model on them
+   * - Q
+     - ``signoff sim signoff/hilrow.toml leakage`` at tt, ss_cold, sf_cold
+       and fs_hot on revision 504a17a
+   * - FM
+     - the model bench at tt on a copy with the delay-line fault's patch
+       applied, revision a336159
+   * - IP1, CF1
+     - ``make input-path`` and ``make flow`` on revision 1f980f9
+   * - T1
+     - the transistor part of ``make march`` on revision f5d4bf2 (note
+       "March C- test")
