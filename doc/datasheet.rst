@@ -328,7 +328,51 @@ colour whether the slow word reads right there after a lock at every end.
 
 .. image:: drift_shmoo.png
 
-FILL_SHMOO_TEXT
+Every lock at the ends of 0.9 to 1.3 V and -20 to 85 C, at every process
+corner, reads the slow word right at every point from 0.9 to 1.3 V, so the
+drift errors are zero, as the project's row requires. The code that the
+model locks stays within 3 to 4 over the whole range, 0.8 V included.
+
+With 0.8 V in the range (stretch) the slow word fails at two points. At
+ss, 0.8 V, -20 and 27 C it reads wrong after every lock, even one taken
+there, because at that supply the slow cell's extra read time is more than
+one step of the delay line. At fs, 0.8 V, -20 and 27 C it reads wrong after
+every lock at code 3 (1.3 V, or 1.1 V and 85 C) and right after every lock
+at code 4. These are 256 wrong bits over the locks that count (run S), and
+the stretch row stays unmet.
+
+The model's first passing code equals the read-path bench's at 59 of the
+60 points, and is one above it at ss, 0.8 V, 27 C. Its read access at the
+five locked corners, from runs P and S, is within 2.3% of the extracted
+macro's, as the table below shows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model
+     - Extracted macro (run K)
+     - Difference
+   * - tt
+     - 1.532 ns, code 3
+     - 1.556 ns, code 3
+     - -1.6%
+   * - ss_cold
+     - 4.855 ns, code 3
+     - 4.950 ns, code 3
+     - -1.9%
+   * - ff_hot
+     - 1.086 ns, code 3
+     - 1.111 ns, code 3
+     - -2.3%
+   * - sf_cold
+     - 3.888 ns, code 3
+     - 3.972 ns, code 3
+     - -2.1%
+   * - fs_hot
+     - 3.280 ns, code 4
+     - 3.338 ns, code 4
+     - -1.7%
 
 6. Power and leakage
 ====================

@@ -65,14 +65,14 @@ table.
 | First passing code, 10 mismatch samples at ss_cold | 2 to 9 (project row) | 2 to 3 (B) | 2 to 3 (K) | |
 | Zero-slack margin, slow cell, worst corner | at least 0 (project row) | 0.061 ns, ss_cold (B) | 0.147 ns, ff_hot (K) | |
 | Least delay step at ss_cold against the slow cell's extra time | the step at least a 4-sigma cell's extra time (plan) | 0.356 against 0.343 ns, 49 samples (G) | 0.592 against 0.452 ns, one run (R) | |
-| Read access, tt, 1.2 V | within 15% of the model | 1.185 ns (B) | 1.556 ns (K) | MODEL_ACCESS (P), MODEL_ERROR from the extracted figure |
+| Read access, tt, 1.2 V | within 15% of the model | 1.185 ns (B) | 1.556 ns (K) | 1.532 ns (P), 1.6% below the extracted figure |
 | Read access, ff_hot, 1.3 V | none | 0.863 ns (B) | 1.111 ns (K) | |
 | Read access, fs_hot, 0.9 V | at most 8 ns (extracted) | 2.497 ns (B) | 3.338 ns (K) | |
 | Read access, sf_cold, 0.9 V | at most 8 ns (extracted) | 3.010 ns (B) | 3.972 ns (K) | |
 | Read access, ss_cold, 0.9 V | at most 8 ns (extracted) | 4.199 ns (B) | 4.950 ns (K) | |
 | Read access, ss_cold, 1.2 V, 85 C (stretch) | under 4 ns | 1.551 ns (B) | 2.054 ns (K) | |
-| Slow-cell read errors after a lock at either end of 0.9 to 1.3 V and -20 to 85 C, every process corner | 0 (project row) | | | DRIFT_ERRORS (S) |
-| The same with 0.8 V in the range (stretch) | 0 | | | DRIFT_STRETCH (S) |
+| Slow-cell read errors after a lock at either end of 0.9 to 1.3 V and -20 to 85 C, every process corner | 0 (project row) | | | 0 (S) |
+| The same with 0.8 V in the range (stretch) | 0 | | | 256 wrong bits, at ss and fs at 0.8 V, -20 and 27 C (S) |
 | March C- errors, tt | 0 (project check) | | 0 (T1, note "March C- test") | 0 (R2) |
 | Average power, tt, 50 MHz | at most 200 uW | 136.1 uW (B) | 160.0 uW (K) | |
 | Hold margin, mean less 4 sigma, worst corner (ff_hot) | at least 60 mV | 293.2 mV (K) | | |
@@ -82,7 +82,7 @@ table.
 | Periphery standby leakage, ff, 1.3 V, 85 C | reported | 1.52 uA (B) | 1.57 uA (K) | |
 | Least fall-sequence step, ss_cold and ff_hot | none (budget 0.2 ns) | 0.601 and 0.276 ns (F) | 0.573 and 0.269 ns (F2) | |
 | Wrong bits, fall-sequence read at code 10 right after two writes, ss_cold and ff_hot | 0 (project check, open) | | 8 and 0 (F2) | |
-| Controller: routing violations, setup and hold slack at the slow and fast corners | 0, at least 0 | FLOW_FIGURES | | |
+| Controller: routing violations, setup and hold slack at the slow and fast corners, 5% derate | 0, at least 0 | | 0; 1.379 and 0.373 ns slow, 1.624 and 0.129 ns fast (CF1, routed controller) | |
 | Column area, bitcell | cell at most 15 um2 (plan) | | 484.24 um2, cell 21.96 um2 (K) | |
 
 The runs are the following.
@@ -92,8 +92,8 @@ The runs are the following.
 | N | `.ci/run` on a fresh clone with an empty HOME and the specification's folder beside it, ending in `signoff run` on `signoff/column.toml` and `signoff/hilrow.toml` | RUN_N_REVISION |
 | K | the same | 3d07116 |
 | B | the same, before the column was drawn | 9140f70 |
-| P | `signoff sim signoff/hilrow.toml model --corner tt` | a336159 |
-| S | `make shmoo`, the model bench at 60 points of supply, temperature and process, and the model on them | a336159 |
+| P | `signoff sim signoff/hilrow.toml model --corner tt` | 45bce3b |
+| S | `make shmoo`, the model bench at 60 points of supply, temperature and process, and the model on them | 45bce3b |
 | R | `signoff sim` of the read-path bench at ss_cold | 31e8228 |
 | F, F2 | `make fall-sequence` (note "Fall-sequence bench runs") | 9140f70, 3d07116 |
 | G | `make guard-step` (note "Guard-step sizing") | 9140f70 |
@@ -270,6 +270,10 @@ cores, one core a simulation).
 | `make` | builds the controller and bench driver for d_cosim and runs the macro bench at the typical corner, printing its figures and, every 10 cycles, its progress | about 25 minutes, from the macro runs of run K (not timed as a make run). `--corner tt` also runs the stretch row's case at 1.2 V and 85 C, side by side | `build/macro/` |
 | `make test` | draws the column and runs Magic's DRC and the project's rule script on it, then the controller, cosim, march, measurement and rule-script tests, then `signoff run` on each configuration in `signoff/` | 32 minutes on 8 cores, 192.2 CPU minutes (run K, before the controller flow, which adds about a minute) | `build/signoff/hilrow/`, `build/signoff/column/` |
 | `make march` | runs March C- on the controller and core model in Icarus, on the parameters that `make model` wrote at tt (or `MODEL_PARAMETERS=FILE`), then on the transistor macro at tt, printing its progress every 30 seconds; fails unless both runs end with `march_errors = 0` (note "March C- test") | under a second for the model, 44 minutes and 43.9 CPU minutes for the macro (run T1, beside other runs) | `build/march_model/run.log`, `build/march/` |
+| `make model` | runs the model bench at tt: the read-path deck over all 16 codes on the extracted column, then the controller and pattern driver on the model timed by it, printing the model's parameters, locked code and read access | about 3 minutes, one core (run P) | `build/model/spec/model/tt/` |
+| `make shmoo` | runs the model bench at 60 points (0.8, 0.9, 1.1 and 1.3 V, -20, 27 and 85 C, five process corners), records their parameters in `model/drift_parameters.txt`, then runs `make shmoo-run shmoo-png` | 27 minutes on 6 cores for the 60 model bench runs (run S), then under 20 seconds | `build/shmoo/`, `model/drift_parameters.txt` |
+| `make shmoo-run` | locks the model at every point of each process corner and reads the slow word at every other point, on the recorded parameters, and prints the drift figures | under a second | `build/drift/shmoo.csv` |
+| `make shmoo-png` | draws the shmoo for the datasheet, with matplotlib installed into `build/venv` on first use | 13 seconds with the installation | `doc/drift_shmoo.png` |
 | `make fall-sequence` | runs the fall-sequence bench at ss_cold and ff_hot | 26 minutes, 28.5 CPU minutes (run F2, beside other runs) | `build/fall_sequence/` |
 | `make input-path` | runs the input path bench at ss_cold, ff_hot and tt, whose hold and fall figures set the controller's output delays | 3.4 minutes on 2 cores, 5.1 CPU minutes (run IP1) | `build/input_path/` |
 | `make flow` | runs the controller through the stock OpenROAD flow from scratch, times it at the slow and fast corners, and prints its routing violations, slacks, area and cell count | 67 seconds on 2 threads, 1.3 CPU minutes (run CF1) | `build/flow/` |
