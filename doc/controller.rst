@@ -211,8 +211,8 @@ second.
    * - march_c_minus
      - f = 5, March C- with solid data after the lock (note "March C- test")
      - code 6, no march errors
-     - not in run L. Added later, it passed in the run of the bench's
-       script on revision 75901fb and in run N
+     - not in run L. Added later, it passed in a run of the bench's
+       script on revision 75901fb and in ``.ci/run`` on revision 0f6b627
 
 Run L gave ``failures = 0``. Calibration writes and reads words 0 to 3
 only, so A2 and A3 are seen by the driver's address pass alone.

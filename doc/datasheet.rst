@@ -267,7 +267,7 @@ that survives a reset. rst_n must be released at a rising edge of clk,
 because a release in the low phase changes the requests while the input
 latches are open and can write outside words 0 to 3. The code is locked at
 the supply and temperature of the moment. The drift shmoo of section 5
-shows that it keeps reading right over the whole range.
+shows that it keeps reading right from 0.9 to 1.3 V and -20 to 85 C.
 
 The locked code at every corner is given below, from the macro runs, with
 the first passing code of the read-path bench and of the model.
@@ -280,40 +280,46 @@ the first passing code of the read-path bench and of the model.
      - Cycles to lock
      - cal_fail
      - First passing code, read-path bench
+     - First passing code, model
    * - tt
      - 3
      - 18
      - 0
+     - 2
      - 2
    * - ss_cold
      - 3
      - 18
      - 0
      - 2
+     - 2
    * - ff_hot
      - 3
      - 18
      - 0
+     - 2
      - 2
    * - sf_cold
      - 3
      - 18
      - 0
      - 2
+     - 2
    * - fs_hot
      - 4
      - 22
      - 0
      - 3
+     - 3
 
-All figures in this table are from run K on the extracted column. After
-the lock, March C- with solid data reads every word right on the
-transistor macro at tt (run T1, locked code 3) and on the model (the
-controller bench in run N). The
-model at the typical corner locks code 3 in 18
-cycles (run P). The planted slip of the delay line's unit
-capacitor (section 9) makes the model lock code 2 and moves its read access
-from 1.532 ns to 1.306 ns (run FM).
+The macro's and the read-path bench's figures are from run K on the
+extracted column, and the model's from runs P (tt) and S. The model locks
+code 3 in 18 cycles at the typical corner, as the macro does. After the
+lock, March C- with solid data reads every word right on the transistor
+macro at tt (run T1, locked code 3) and on the model (the controller bench
+in run N). The planted slip of the delay line's unit capacitor, one of the
+sign-off run's faults, makes the model lock code 2 and moves its read
+access from 1.532 ns to 1.306 ns (run FM).
 
 5. Supply and temperature shmoo
 ===============================
@@ -333,7 +339,7 @@ corner, reads the slow word right at every point from 0.9 to 1.3 V, so the
 drift errors are zero, as the project's row requires. The code that the
 model locks stays within 3 to 4 over the whole range, 0.8 V included.
 
-With 0.8 V in the range (stretch) the slow word fails at two points. At
+With 0.8 V in the range (stretch) the slow word fails at four points. At
 ss, 0.8 V, -20 and 27 C it reads wrong after every lock, even one taken
 there, because at that supply the slow cell's extra read time is more than
 one step of the delay line. At fs, 0.8 V, -20 and 27 C it reads wrong after
@@ -514,7 +520,8 @@ Every figure above names one of the runs below.
      - ``.ci/run`` on a fresh clone of revision 3d07116, which ends in
        ``signoff run`` on both configurations
    * - N
-     - ``.ci/run`` on a fresh clone of revision RUN_N_REVISION, the same
+     - ``.ci/run`` on a fresh clone of revision 0f6b627, which ended in
+       SIGNOFF PASS with the same figures as run K
    * - B
      - the same on revision 9140f70, before the column was drawn
    * - P

@@ -48,7 +48,7 @@ The table below holds the figures of this revision side by side with
 those of the schematic column and of the real-number model. The
 extracted figures simulate the drawn column in every column position,
 with the timing block, row decoder and input latches as schematics, since
-only the column is drawn; sign-off's table therefore calls the macro's
+only the column is drawn. Sign-off's table therefore calls the macro's
 rows "met on the schematic". The schematic figures are those of the last
 revision before the column was drawn, whose delay unit was smaller. The
 cell margins come from one schematic cell in every run. Margins are over
@@ -60,20 +60,20 @@ table.
 | Pattern errors, tt | 0 | 0 (B) | 0 (K) | 0 (P) |
 | Pattern errors, ss_cold, ff_hot, sf_cold, fs_hot | 0 | 0, 0, 0, 0 (B) | 0, 0, 0, 0 (K) | |
 | Cycles from reset to lock, every corner run | at most 80 | 18 to 22 (B) | 18 to 22 (K) | 18 at tt (P) |
-| Locked code, tt, ss_cold, ff_hot, sf_cold, fs_hot | 3 to 10 (project row) | 3, 4, 3, 3, 4 (B) | 3, 3, 3, 3, 4 (K) | 3 at tt (P) |
-| First passing code, same order | 2 to 9 (project row) | 2, 3, 2, 2, 3 (B) | 2, 2, 2, 2, 3 (K) | 2 at tt (P) |
+| Locked code, tt, ss_cold, ff_hot, sf_cold, fs_hot | 3 to 10 (project row) | 3, 4, 3, 3, 4 (B) | 3, 3, 3, 3, 4 (K) | 3, 3, 3, 3, 4 (P, S) |
+| First passing code, same order | 2 to 9 (project row) | 2, 3, 2, 2, 3 (B) | 2, 2, 2, 2, 3 (K) | 2, 2, 2, 2, 3 (P, S) |
 | First passing code, 10 mismatch samples at ss_cold | 2 to 9 (project row) | 2 to 3 (B) | 2 to 3 (K) | |
 | Zero-slack margin, slow cell, worst corner | at least 0 (project row) | 0.061 ns, ss_cold (B) | 0.147 ns, ff_hot (K) | |
 | Least delay step at ss_cold against the slow cell's extra time | the step at least a 4-sigma cell's extra time (plan) | 0.356 against 0.343 ns, 49 samples (G) | 0.592 against 0.452 ns, one run (R) | |
-| Read access, tt, 1.2 V | within 15% of the model | 1.185 ns (B) | 1.556 ns (K) | 1.532 ns (P), 1.6% below the extracted figure |
-| Read access, ff_hot, 1.3 V | none | 0.863 ns (B) | 1.111 ns (K) | |
-| Read access, fs_hot, 0.9 V | at most 8 ns (extracted) | 2.497 ns (B) | 3.338 ns (K) | |
-| Read access, sf_cold, 0.9 V | at most 8 ns (extracted) | 3.010 ns (B) | 3.972 ns (K) | |
-| Read access, ss_cold, 0.9 V | at most 8 ns (extracted) | 4.199 ns (B) | 4.950 ns (K) | |
+| Read access, tt, 1.2 V | model within 15% of the extracted figure | 1.185 ns (B) | 1.556 ns (K) | 1.532 ns (P), 1.6% below the extracted figure |
+| Read access, ff_hot, 1.3 V | none | 0.863 ns (B) | 1.111 ns (K) | 1.086 ns (S) |
+| Read access, fs_hot, 0.9 V | at most 8 ns (extracted) | 2.497 ns (B) | 3.338 ns (K) | 3.280 ns (S) |
+| Read access, sf_cold, 0.9 V | at most 8 ns (extracted) | 3.010 ns (B) | 3.972 ns (K) | 3.888 ns (S) |
+| Read access, ss_cold, 0.9 V | at most 8 ns (extracted) | 4.199 ns (B) | 4.950 ns (K) | 4.855 ns (S) |
 | Read access, ss_cold, 1.2 V, 85 C (stretch) | under 4 ns | 1.551 ns (B) | 2.054 ns (K) | |
 | Slow-cell read errors after a lock at either end of 0.9 to 1.3 V and -20 to 85 C, every process corner | 0 (project row) | | | 0 (S) |
 | The same with 0.8 V in the range (stretch) | 0 | | | 256 wrong bits, at ss and fs at 0.8 V, -20 and 27 C (S) |
-| March C- errors, tt | 0 (project check) | | 0 (T1, note "March C- test") | 0 (R2) |
+| March C- errors, tt | 0 (project check) | | 0 (T1, note "March C- test") | 0 (R2, and the controller bench in N) |
 | Average power, tt, 50 MHz | at most 200 uW | 136.1 uW (B) | 160.0 uW (K) | |
 | Hold margin, mean less 4 sigma, worst corner (ff_hot) | at least 60 mV | 293.2 mV (K) | | |
 | Write margin, mean less 4 sigma, worst corner (sf_cold) | at least 100 mV | 202.1 mV (K) | | |
@@ -89,7 +89,7 @@ The runs are the following.
 
 | Run | What was run | Revision |
 |---|---|---|
-| N | `.ci/run` on a fresh clone with an empty HOME and the specification's folder beside it, ending in `signoff run` on `signoff/column.toml` and `signoff/hilrow.toml` | RUN_N_REVISION |
+| N | `.ci/run` on a fresh clone with an empty HOME and the specification's folder beside it, ending in `signoff run` on `signoff/column.toml` and `signoff/hilrow.toml` | 0f6b627 |
 | K | the same | 3d07116 |
 | B | the same, before the column was drawn | 9140f70 |
 | P | `signoff sim signoff/hilrow.toml model --corner tt` | 45bce3b |
@@ -113,7 +113,11 @@ reads right at the locked code at every corner, and the read-path bench's
 first passing code plus one equals the macro's locked code at every
 corner. In run K the six macro runs ran side by side, one core each, and
 took 23 to 25 minutes each from deck to log, for 97 to 101 cycles at
-61,653 to 67,015 transient iterations. RUN_N_TIME
+61,653 to 67,015 transient iterations. Run N, on revision 0f6b627, ended
+in SIGNOFF PASS on both configurations, gave the same macro, read-path,
+leakage and margin figures as run K, took 31 minutes on this machine's 8
+cores, and `.ci/run` printed 195.6 CPU minutes. Revisions after 0f6b627
+differ from it in documents only.
 
 The datasheet (`doc/datasheet.rst`) gives every corner's figures. Rows
 that are not met yet, and parts that are not built yet, are listed with
@@ -268,7 +272,7 @@ cores, one core a simulation).
 | Command | Does | Time | Results |
 |---|---|---|---|
 | `make` | builds the controller and bench driver for d_cosim and runs the macro bench at the typical corner, printing its figures and, every 10 cycles, its progress | about 25 minutes, from the macro runs of run K (not timed as a make run). `--corner tt` also runs the stretch row's case at 1.2 V and 85 C, side by side | `build/macro/` |
-| `make test` | draws the column and runs Magic's DRC and the project's rule script on it, then the controller, cosim, march, measurement and rule-script tests, then `signoff run` on each configuration in `signoff/` | 32 minutes on 8 cores, 192.2 CPU minutes (run K, before the controller flow, which adds about a minute) | `build/signoff/hilrow/`, `build/signoff/column/` |
+| `make test` | draws the column and runs Magic's DRC and the project's rule script on it, then the controller, cosim, march, measurement and rule-script tests, then `signoff run` on each configuration in `signoff/` | 31 minutes on 8 cores, 195.6 CPU minutes (run N) | `build/signoff/hilrow/`, `build/signoff/column/` |
 | `make march` | runs March C- on the controller and core model in Icarus, on the parameters that `make model` wrote at tt (or `MODEL_PARAMETERS=FILE`), then on the transistor macro at tt, printing its progress every 30 seconds; fails unless both runs end with `march_errors = 0` (note "March C- test") | under a second for the model, 44 minutes and 43.9 CPU minutes for the macro (run T1, beside other runs) | `build/march_model/run.log`, `build/march/` |
 | `make model` | runs the model bench at tt: the read-path deck over all 16 codes on the extracted column, then the controller and pattern driver on the model timed by it, printing the model's parameters, locked code and read access | about 3 minutes, one core (run P) | `build/model/spec/model/tt/` |
 | `make shmoo` | runs the model bench at 60 points (0.8, 0.9, 1.1 and 1.3 V, -20, 27 and 85 C, five process corners), records their parameters in `model/drift_parameters.txt`, then runs `make shmoo-run shmoo-png` | 27 minutes on 6 cores for the 60 model bench runs (run S), then under 20 seconds | `build/shmoo/`, `model/drift_parameters.txt` |
