@@ -107,7 +107,9 @@ set run [figures $log]
 foreach {name value} $parameters {
     puts "$name = $value"
 }
-puts "block_first_passing_code = [number $block first_passing_code]"
+foreach name {first_passing_code zero_slack_margin_ns locked_errors} {
+    puts "block_$name = [number $block $name]"
+}
 foreach name {pattern_errors lock_cycles calibration_fail locked_code read_access_ns} {
     puts "$name = [number $run $name]"
 }

@@ -178,6 +178,7 @@ A run listed as open is on the pending list of the sign-off configuration.
      - The read-path bench and the macro would not fit the CPU budget.
      - medium
      - CI runs the read-path bench once at every corner with the slow cell
+       (at tt as the model bench's run of the same deck over all codes)
        and 10 samples at ss_cold with a shortened sweep. The 50-sample run
        is ``make guard-step``. The late-request case is folded into every
        macro run.
