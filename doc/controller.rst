@@ -212,7 +212,8 @@ second.
      - f = 5, March C- with solid data after the lock (note "March C- test")
      - code 6, no march errors
      - not in run L. Added later, it passed in a run of the bench's
-       script on revision 75901fb and in ``.ci/run`` on revision 0f6b627
+       script on revision 75901fb and in ``.ci/run`` on revisions 0f6b627
+       and 449e29f
 
 Run L gave ``failures = 0``. Calibration writes and reads words 0 to 3
 only, so A2 and A3 are seen by the driver's address pass alone.

@@ -520,7 +520,7 @@ Every figure above names one of the runs below.
      - ``.ci/run`` on a fresh clone of revision 3d07116, which ends in
        ``signoff run`` on both configurations
    * - N
-     - ``.ci/run`` on a fresh clone of revision 0f6b627, which ended in
+     - ``.ci/run`` on a fresh clone of revision 449e29f, which ended in
        SIGNOFF PASS with the same figures as run K
    * - B
      - the same on revision 9140f70, before the column was drawn

@@ -38,3 +38,16 @@ Runs
   that ``signoff sim`` wrote for revision 104d791, with only its option
   line changed, of the deck written for this revision, cut at 230 ns with
   only the named change, and from the sign-off runs named in the README.
+
+CI over 200 CPU minutes
+  With the model bench, its planted fault and the controller's flow added,
+  ``.ci/run`` printed 195.6 CPU minutes on revision 0f6b627 and 201.0 on
+  revision 1cd0274, which differed from it in documents only. The limit
+  is 200. The macro runs take about 147 of them, 24.5 minutes each, and
+  a read-path run spends nine tenths of its time loading the device
+  models. The model bench runs the same read-path deck at tt over all 16
+  codes, so it now stands for the read-path bench there. The rows at tt
+  read its block figures (first passing code, zero-slack margin and
+  locked errors, the same values as before), and the read-path bench runs
+  at the other four corners. Run N on revision 449e29f then printed 191.6
+  CPU minutes.

@@ -89,7 +89,7 @@ The runs are the following.
 
 | Run | What was run | Revision |
 |---|---|---|
-| N | `.ci/run` on a fresh clone with an empty HOME and the specification's folder beside it, ending in `signoff run` on `signoff/column.toml` and `signoff/hilrow.toml` | 0f6b627 |
+| N | `.ci/run` on a fresh clone with an empty HOME and the specification's folder beside it, ending in `signoff run` on `signoff/column.toml` and `signoff/hilrow.toml` | 449e29f |
 | K | the same | 3d07116 |
 | B | the same, before the column was drawn | 9140f70 |
 | P | `signoff sim signoff/hilrow.toml model --corner tt` | 45bce3b |
@@ -113,11 +113,14 @@ reads right at the locked code at every corner, and the read-path bench's
 first passing code plus one equals the macro's locked code at every
 corner. In run K the six macro runs ran side by side, one core each, and
 took 23 to 25 minutes each from deck to log, for 97 to 101 cycles at
-61,653 to 67,015 transient iterations. Run N, on revision 0f6b627, ended
+61,653 to 67,015 transient iterations. Run N, on revision 449e29f, ended
 in SIGNOFF PASS on both configurations, gave the same macro, read-path,
 leakage and margin figures as run K, took 31 minutes on this machine's 8
-cores, and `.ci/run` printed 195.6 CPU minutes. Revisions after 0f6b627
-differ from it in documents only.
+cores, and `.ci/run` printed 191.6 CPU minutes. Revisions after 449e29f
+differ from it in documents only. Two earlier runs of the same checks,
+before the read-path bench's run at tt was folded into the model bench,
+printed 195.6 and 201.0 CPU minutes (note "Macro bench slower than its
+CPU budget").
 
 The datasheet (`doc/datasheet.rst`) gives every corner's figures. Rows
 that are not met yet, and parts that are not built yet, are listed with
@@ -272,7 +275,7 @@ cores, one core a simulation).
 | Command | Does | Time | Results |
 |---|---|---|---|
 | `make` | builds the controller and bench driver for d_cosim and runs the macro bench at the typical corner, printing its figures and, every 10 cycles, its progress | about 25 minutes, from the macro runs of run K (not timed as a make run). `--corner tt` also runs the stretch row's case at 1.2 V and 85 C, side by side | `build/macro/` |
-| `make test` | draws the column and runs Magic's DRC and the project's rule script on it, then the controller, cosim, march, measurement and rule-script tests, then `signoff run` on each configuration in `signoff/` | 31 minutes on 8 cores, 195.6 CPU minutes (run N) | `build/signoff/hilrow/`, `build/signoff/column/` |
+| `make test` | draws the column and runs Magic's DRC and the project's rule script on it, then the controller, cosim, march, measurement and rule-script tests, then `signoff run` on each configuration in `signoff/` | 31 minutes on 8 cores, 191.6 CPU minutes (run N) | `build/signoff/hilrow/`, `build/signoff/column/` |
 | `make march` | runs March C- on the controller and core model in Icarus, on the parameters that `make model` wrote at tt (or `MODEL_PARAMETERS=FILE`), then on the transistor macro at tt, printing its progress every 30 seconds; fails unless both runs end with `march_errors = 0` (note "March C- test") | under a second for the model, 44 minutes and 43.9 CPU minutes for the macro (run T1, beside other runs) | `build/march_model/run.log`, `build/march/` |
 | `make model` | runs the model bench at tt: the read-path deck over all 16 codes on the extracted column, then the controller and pattern driver on the model timed by it, printing the model's parameters, locked code and read access | about 3 minutes, one core (run P) | `build/model/spec/model/tt/` |
 | `make shmoo` | runs the model bench at 60 points (0.8, 0.9, 1.1 and 1.3 V, -20, 27 and 85 C, five process corners), records their parameters in `model/drift_parameters.txt`, then runs `make shmoo-run shmoo-png` | 27 minutes on 6 cores for the 60 model bench runs (run S), then under 20 seconds | `build/shmoo/`, `model/drift_parameters.txt` |
