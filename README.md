@@ -278,9 +278,9 @@ cores, one core a simulation).
 | `make test` | draws the column and runs Magic's DRC and the project's rule script on it, then the controller, cosim, march, measurement and rule-script tests, then `signoff run` on each configuration in `signoff/` | 31 minutes on 8 cores, 191.6 CPU minutes (run N) | `build/signoff/hilrow/`, `build/signoff/column/` |
 | `make march` | runs March C- on the controller and core model in Icarus, on the parameters that `make model` wrote at tt (or `MODEL_PARAMETERS=FILE`), then on the transistor macro at tt, printing its progress every 30 seconds; fails unless both runs end with `march_errors = 0` (note "March C- test") | under a second for the model, 44 minutes and 43.9 CPU minutes for the macro (run T1, beside other runs) | `build/march_model/run.log`, `build/march/` |
 | `make model` | runs the model bench at tt: the read-path deck over all 16 codes on the extracted column, then the controller and pattern driver on the model timed by it, printing the model's parameters, locked code and read access | about 3 minutes, one core (run P) | `build/model/spec/model/tt/` |
-| `make shmoo` | runs the model bench at 60 points (0.8, 0.9, 1.1 and 1.3 V, -20, 27 and 85 C, five process corners), records their parameters in `model/drift_parameters.txt`, then runs `make shmoo-run shmoo-png` | 27 minutes on 6 cores for the 60 model bench runs (run S), then under 20 seconds | `build/shmoo/`, `model/drift_parameters.txt` |
-| `make shmoo-run` | locks the model at every point of each process corner and reads the slow word at every other point, on the recorded parameters, and prints the drift figures | under a second | `build/drift/shmoo.csv` |
-| `make shmoo-png` | draws the shmoo for the datasheet, with matplotlib installed into `build/venv` on first use | 13 seconds with the installation | `doc/drift_shmoo.png` |
+| `make shmoo` | runs the model bench at 60 points (0.8, 0.9, 1.1 and 1.3 V, -20, 27 and 85 C, five process corners), records their parameters in `model/drift_parameters.txt`, then runs `make shmoo-run shmoo-png` | 27 minutes on 6 cores for the 60 model bench runs, then under 20 seconds (run S) | `build/shmoo/`, `model/drift_parameters.txt` |
+| `make shmoo-run` | locks the model at every point of each process corner and reads the slow word at every other point, on the recorded parameters, and prints the drift figures | under a second (run S) | `build/drift/shmoo.csv` |
+| `make shmoo-png` | draws the shmoo for the datasheet, with matplotlib installed into `build/venv` on first use | 13 seconds with the installation, in the first shmoo before run S | `doc/drift_shmoo.png` |
 | `make fall-sequence` | runs the fall-sequence bench at ss_cold and ff_hot | 26 minutes, 28.5 CPU minutes (run F2, beside other runs) | `build/fall_sequence/` |
 | `make input-path` | runs the input path bench at ss_cold, ff_hot and tt, whose hold and fall figures set the controller's output delays | 3.4 minutes on 2 cores, 5.1 CPU minutes (run IP1) | `build/input_path/` |
 | `make flow` | runs the controller through the stock OpenROAD flow from scratch, times it at the slow and fast corners, and prints its routing violations, slacks, area and cell count | 67 seconds on 2 threads, 1.3 CPU minutes (run CF1) | `build/flow/` |
