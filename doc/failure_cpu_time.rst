@@ -51,3 +51,10 @@ CI over 200 CPU minutes
   locked errors, the same values as before), and the read-path bench runs
   at the other four corners. Run N on revision 449e29f then printed 191.6
   CPU minutes.
+  A further run of the same checks on revision 47feafa, which differs
+  from 449e29f in documents only, gave the same figures and printed
+  210.2 CPU minutes in 33 minutes. Over these four runs the same work
+  took 191.6 to 210.2 CPU minutes, so the budget is not reliably kept,
+  and the row ci_cpu_minutes stands in the pending list. The macro runs
+  are the lever that is left, and their solver settings were already
+  tried above.

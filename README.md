@@ -119,8 +119,10 @@ leakage and margin figures as run K, took 31 minutes on this machine's 8
 cores, and `.ci/run` printed 191.6 CPU minutes. Revisions after 449e29f
 differ from it in documents only. Two earlier runs of the same checks,
 before the read-path bench's run at tt was folded into the model bench,
-printed 195.6 and 201.0 CPU minutes (note "Macro bench slower than its
-CPU budget").
+printed 195.6 and 201.0 CPU minutes, and a later run on revision
+47feafa, with the same figures, printed 210.2 in 33 minutes. The budget
+of 200 CPU minutes is therefore not reliably kept and stands in the
+pending list (note "Macro bench slower than its CPU budget").
 
 The datasheet (`doc/datasheet.rst`) gives every corner's figures. Rows
 that are not met yet, and parts that are not built yet, are listed with
