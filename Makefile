@@ -4,9 +4,10 @@
 
 CONFIG        := signoff/hilrow.toml
 COSIM         := build/hilrow_macro_cosim.so
-SOURCES       := rtl/hilrow_controller.sv benches/hilrow_macro_driver.sv benches/hilrow_macro_cosim.sv
 MARCH_COSIM   := build/hilrow_march_cosim.so
-MARCH_SOURCES := rtl/hilrow_controller.sv benches/hilrow_march_driver.sv benches/hilrow_march_cosim.sv
+HOST_SOURCES  := rtl/hilrow_controller.sv benches/hilrow_bench_pkg.sv \
+                 benches/hilrow_bench_driver.sv benches/hilrow_bench_host.sv
+COSIM_SOURCES := $(HOST_SOURCES) benches/hilrow_cosim.sv
 
 .PHONY: all macro cosim march march-model march-cosim test fall-sequence \
         input-path flow guard-step crossings layout drc rules layout-png model \
@@ -18,23 +19,26 @@ all: macro
 # Controller and bench driver for d_cosim
 # ----------------------------------------------------------------------------
 # vlnggen exits with 0 when Verilator fails and names its output after a .v
-# source only, so the library is checked for and renamed.
+# source only, so the library is checked for and renamed. Both libraries
+# are built from hilrow_cosim, with MARCH 0 for the pattern test and 1 for
+# March C-.
+
+define vlnggen
+	rm -rf build/$(1) && mkdir -p build/$(1)
+	cd build/$(1) && ngspice vlnggen -- --top-module hilrow_cosim -GMARCH=$(2) \
+	  $(addprefix ../../,$(COSIM_SOURCES)) > vlnggen.log 2>&1
+	mv build/$(1)/.so $@
+endef
 
 cosim: $(COSIM)
 
-$(COSIM): $(SOURCES)
-	rm -rf build/cosim && mkdir -p build/cosim
-	cd build/cosim && ngspice vlnggen -- --top-module hilrow_macro_cosim \
-	  $(addprefix ../../,$(SOURCES)) > vlnggen.log 2>&1
-	mv build/cosim/.so $@
+$(COSIM): $(COSIM_SOURCES)
+	$(call vlnggen,cosim,0)
 
 march-cosim: $(MARCH_COSIM)
 
-$(MARCH_COSIM): $(MARCH_SOURCES)
-	rm -rf build/march_cosim && mkdir -p build/march_cosim
-	cd build/march_cosim && ngspice vlnggen -- --top-module hilrow_march_cosim \
-	  $(addprefix ../../,$(MARCH_SOURCES)) > vlnggen.log 2>&1
-	mv build/march_cosim/.so $@
+$(MARCH_COSIM): $(COSIM_SOURCES)
+	$(call vlnggen,march_cosim,1)
 
 # ----------------------------------------------------------------------------
 # Macro bench at the typical corner
@@ -76,8 +80,8 @@ march-model:
 	  || { echo "march: no $(MODEL_PARAMETERS), run make model first" >&2; exit 1; }
 	rm -rf $(MARCH_MODEL) && mkdir -p $(MARCH_MODEL)
 	iverilog -g2012 -Wall -Wno-timescale -o $(MARCH_MODEL)/march_model_tb.vvp \
-	  rtl/hilrow_controller.sv benches/hilrow_march_driver.sv \
-	  model/hilrow_core_model.sv benches/march_model_tb.sv
+	  $(HOST_SOURCES) model/hilrow_core_model.sv model/hilrow_model_harness.sv \
+	  benches/march_model_tb.sv
 	vvp -n $(MARCH_MODEL)/march_model_tb.vvp +model_parameters=$(MODEL_PARAMETERS) \
 	  > $(MARCH_MODEL)/run.log 2>&1 || { cat $(MARCH_MODEL)/run.log; exit 1; }
 	grep -v 'march test: cycle' $(MARCH_MODEL)/run.log

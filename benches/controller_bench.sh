@@ -10,8 +10,8 @@ cd "$(dirname "$0")/.."
 run=${SIGNOFF_DIR:-build/controller_bench}
 mkdir -p "$run"
 
-sources="rtl/hilrow_controller.sv model/hilrow_core_model.sv
-         benches/hilrow_macro_driver.sv benches/controller_bench.sv"
+sources="rtl/hilrow_controller.sv benches/hilrow_bench_pkg.sv benches/hilrow_bench_driver.sv
+         model/hilrow_core_model.sv"
 
 # ----------------------------------------------------------------------------
 # Build
@@ -29,9 +29,9 @@ build() {
 }
 
 build controller_parameters benches/controller_parameters.sv
-build controller_bench $sources
-build march_model_tb rtl/hilrow_controller.sv model/hilrow_core_model.sv \
-  benches/hilrow_march_driver.sv benches/march_model_tb.sv
+build controller_bench $sources benches/controller_bench.sv
+build march_model_tb $sources benches/hilrow_bench_host.sv model/hilrow_model_harness.sv \
+  benches/march_model_tb.sv
 
 # ----------------------------------------------------------------------------
 # Cases

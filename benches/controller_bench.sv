@@ -114,7 +114,7 @@ module controller_bench;
     .cal_done, .cal_fail, .cal_code
   );
 
-  hilrow_macro_driver driver (
+  hilrow_bench_driver driver (
     .clk, .rst_n(driver_rst_n),
     .u_ren(driver_ren), .u_wen(driver_wen), .u_addr(driver_addr), .u_din(driver_din),
     .u_dout,

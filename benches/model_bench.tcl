@@ -84,8 +84,10 @@ close $channel
 # Controller and pattern on the model
 # ----------------------------------------------------------------------------
 
-set sources {rtl/hilrow_controller.sv benches/hilrow_macro_driver.sv
-             model/hilrow_core_model.sv model/hilrow_model_tb.sv}
+set sources {rtl/hilrow_controller.sv benches/hilrow_bench_pkg.sv
+             benches/hilrow_bench_driver.sv benches/hilrow_bench_host.sv
+             model/hilrow_core_model.sv model/hilrow_model_harness.sv
+             model/hilrow_model_tb.sv}
 set image [file join $dir model.vvp]
 if {[catch {exec iverilog -g2012 -Wall -Wno-timescale -o $image {*}$sources 2>@1} log]} {
     puts $log

@@ -83,7 +83,7 @@ every case. Every reset restarts calibration and overwrites words 0 to 3.
 
 ``benches/controller_bench.sv`` runs the controller in Icarus Verilog at
 50 MHz around ``hilrow_core_model``, with the macro bench's pattern driver
-(``hilrow_macro_driver``) on the user port. ``benches/controller_bench.sh``
+(``hilrow_bench_driver``) on the user port. ``benches/controller_bench.sh``
 builds it and runs one simulation a case, since the model reads its
 parameter file once at the start. Before each case,
 ``benches/controller_parameters.sv`` writes the file in the run folder,

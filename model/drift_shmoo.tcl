@@ -117,7 +117,8 @@ proc run {table out} {
     }
 
     set image [file join $out shmoo.vvp]
-    set sources {rtl/hilrow_controller.sv model/hilrow_core_model.sv model/hilrow_shmoo_tb.sv}
+    set sources {rtl/hilrow_controller.sv benches/hilrow_bench_pkg.sv model/hilrow_core_model.sv
+                 model/hilrow_shmoo_tb.sv}
     if {[catch {exec iverilog -g2012 -Wall -Wno-timescale -o $image {*}$sources 2>@1} log]} {
         puts $log
         fail "the shmoo bench does not build"

@@ -5,50 +5,10 @@
 
 module hilrow_model_tb;
 
-  localparam real PERIOD = 20.0;
+  localparam real    PERIOD    = 20.0;
   localparam integer LAST_EDGE = 200;
 
-  logic        clk = 1'b0;
-  logic        rst_n;
-  logic        u_ren, u_wen;
-  logic [3:0]  u_addr;
-  logic [15:0] u_din, u_dout;
-  logic        c_ren, c_wen;
-  logic [3:0]  c_addr, c_dly;
-  logic [15:0] c_din, c_dout;
-  logic        cal_done, cal_fail;
-  logic [3:0]  cal_code;
-  logic        mark, busy, late, bad, done;
-
-  // first rise at 10 ns, as in the transistor decks
-  initial begin
-    #(PERIOD / 2);
-    forever begin
-      clk = 1'b1;
-      #(PERIOD / 2);
-      clk = 1'b0;
-      #(PERIOD / 2);
-    end
-  end
-
-  hilrow_controller controller (
-    .clk, .rst_n,
-    .u_ren, .u_wen, .u_addr, .u_din, .u_dout,
-    .c_ren, .c_wen, .c_addr, .c_din, .c_dly, .c_dout,
-    .cal_done, .cal_fail, .cal_code
-  );
-
-  hilrow_macro_driver driver (
-    .clk, .rst_n,
-    .u_ren, .u_wen, .u_addr, .u_din, .u_dout,
-    .cal_done, .cal_fail, .cal_code,
-    .mark, .busy, .late, .bad, .done
-  );
-
-  hilrow_core_model core (
-    .clk, .ren(c_ren), .wen(c_wen), .addr(c_addr), .din(c_din), .dly(c_dly),
-    .dout(c_dout)
-  );
+  hilrow_model_harness #(.PERIOD(PERIOD)) harness ();
 
   // --------------------------------------------------------------------------
   // Read access
@@ -61,23 +21,23 @@ module hilrow_model_tb;
   logic   timing = 1'b0;
   real    read_access = 0.0;
 
-  always @(posedge clk) begin
+  always @(posedge harness.clk) begin
     edges = edges + 1;
     if (timing) begin
       timed = timed + 1;
-      if (!core.captured || core.access < 0.0)
+      if (!harness.core.captured || harness.core.access < 0.0)
         read_access = PERIOD;
-      else if (core.access > read_access)
-        read_access = core.access;
+      else if (harness.core.access > read_access)
+        read_access = harness.core.access;
     end
-    timing = mark && c_ren && !c_wen;
+    timing = harness.mark && harness.c_ren && !harness.c_wen;
     if (edges == LAST_EDGE)
       $fatal(1, "model bench: no end after %0d edges", LAST_EDGE);
   end
 
-  always @(posedge done) begin
+  always @(posedge harness.done) begin
     #1;
-    if (bad || timed != 32)
+    if (harness.bad || timed != 32)
       read_access = PERIOD;
     $display("timed_reads = %0d", timed);
     $display("read_access_ns = %.4f", read_access);

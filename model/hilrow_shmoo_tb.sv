@@ -51,13 +51,6 @@ module hilrow_shmoo_tb;
     u_ren = 1'b0;
   endtask
 
-  function automatic integer wrong_bits(input logic [15:0] value, input logic [15:0] expected);
-    wrong_bits = 0;
-    for (integer bit_index = 0; bit_index < 16; bit_index++)
-      if (value[bit_index] !== expected[bit_index])
-        wrong_bits++;
-  endfunction
-
   // --------------------------------------------------------------------------
   // Lock, then every point
   // --------------------------------------------------------------------------
@@ -88,11 +81,11 @@ module hilrow_shmoo_tb;
       access(1'b1, 4'd8, 16'hFFFF);
       access(1'b0, 4'd8, 16'h0000);
       @(posedge clk);
-      errors += wrong_bits(u_dout, 16'hFFFF);
+      errors += hilrow_bench_pkg::wrong_bits(u_dout, 16'hFFFF);
       access(1'b1, 4'd8, 16'h0000);
       access(1'b0, 4'd8, 16'h0000);
       @(posedge clk);
-      errors += wrong_bits(u_dout, 16'h0000);
+      errors += hilrow_bench_pkg::wrong_bits(u_dout, 16'h0000);
       $display("point %s errors %0d", name, errors);
     end
     $fclose(list);

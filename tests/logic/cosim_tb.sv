@@ -17,7 +17,7 @@ module cosim_tb;
 
   always #10 clk = ~clk;
 
-  hilrow_macro_cosim dut (.sense({dout, clk}), .drive);
+  hilrow_cosim dut (.sense({dout, clk}), .drive);
 
   core_model core (
     .clk, .ren(drive[0]), .wen(drive[1]), .addr(drive[5:2]), .din(drive[21:6]),
@@ -105,10 +105,10 @@ module cosim_tb;
   // and the hold of DOUT through its writes can add any
   always @(negedge clk)
     if (busy_edges == 64 && idle_edges == 1 && pattern_only_errors < 0)
-      pattern_only_errors = dut.driver.errors;
+      pattern_only_errors = dut.host.driver.errors;
 
   // reset released at a rising edge
-  always @(posedge dut.rst_n)
+  always @(posedge dut.host.rst_n)
     if (clk !== 1'b1) begin
       failures++;
       $display("FAIL rst_n released with the clock low");
@@ -118,14 +118,14 @@ module cosim_tb;
     if ($test$plusargs("dead"))
       dead = 1'b1;
     if ($test$plusargs("stuck"))
-      force dut.cal_done = 1'b0;
+      force dut.host.cal_done = 1'b0;
     void'($value$plusargs("first_pass=%d", first_pass));
 
     while (drive[29] !== 1'b1 && edges < 200)
       @(posedge clk);
-    if (drive[29] !== 1'b1 || dut.driver.edges > 150) begin
+    if (drive[29] !== 1'b1 || dut.host.driver.edges > 150) begin
       failures++;
-      $display("FAIL done at edge %0d", dut.driver.edges);
+      $display("FAIL done at edge %0d", dut.host.driver.edges);
     end
     repeat (10) @(posedge clk);
     if (drive[30] && (marks != 32 || busy_edges != 64 || address_edges != 10)) begin
@@ -133,12 +133,12 @@ module cosim_tb;
       $display("FAIL %0d marked reads, %0d busy edges and %0d address accesses",
                marks, busy_edges, address_edges);
     end
-    if (drive[28] !== (dut.driver.errors != 0 || drive[31])) begin
+    if (drive[28] !== (dut.host.driver.errors != 0 || drive[31])) begin
       failures++;
       $display("FAIL bad flag %b", drive[28]);
     end
 
-    $display("run_edges = %0d", dut.driver.edges);
+    $display("run_edges = %0d", dut.host.driver.edges);
     $display("errors_before_address_pass = %0d", pattern_only_errors);
     $display("failures = %0d", failures);
     if (failures != 0)

@@ -15,7 +15,7 @@ module march_tb;
 
   always #10 clk = ~clk;
 
-  hilrow_march_cosim dut (.sense({dout, clk}), .drive);
+  hilrow_cosim #(.MARCH(1'b1)) dut (.sense({dout, clk}), .drive);
 
   core_model core (
     .clk, .ren(drive[0]), .wen(drive[1]), .addr(drive[5:2]), .din(drive[21:6]),
@@ -83,7 +83,7 @@ module march_tb;
   end
 
   // reset released at a rising edge
-  always @(posedge dut.rst_n)
+  always @(posedge dut.host.rst_n)
     if (clk !== 1'b1) begin
       failures++;
       $display("FAIL rst_n released with the clock low");
@@ -93,26 +93,26 @@ module march_tb;
     if ($test$plusargs("dead"))
       dead = 1'b1;
     if ($test$plusargs("stuck"))
-      force dut.cal_done = 1'b0;
+      force dut.host.cal_done = 1'b0;
     void'($value$plusargs("first_pass=%d", first_pass));
 
     while (drive[29] !== 1'b1 && edges < 300)
       @(posedge clk);
-    if (drive[29] !== 1'b1 || dut.driver.edges > 240) begin
+    if (drive[29] !== 1'b1 || dut.host.driver.edges > 240) begin
       failures++;
-      $display("FAIL done at edge %0d", dut.driver.edges);
+      $display("FAIL done at edge %0d", dut.host.driver.edges);
     end
     repeat (10) @(posedge clk);
     if (drive[30] && (marks != 80 || busy_edges != 160)) begin
       failures++;
       $display("FAIL %0d marked reads and %0d busy edges", marks, busy_edges);
     end
-    if (drive[28] !== (dut.driver.errors != 0 || drive[31])) begin
+    if (drive[28] !== (dut.host.driver.errors != 0 || drive[31])) begin
       failures++;
       $display("FAIL bad flag %b", drive[28]);
     end
 
-    $display("run_edges = %0d", dut.driver.edges);
+    $display("run_edges = %0d", dut.host.driver.edges);
     $display("failures = %0d", failures);
     if (failures != 0)
       $fatal(1, "march testbench failed");

@@ -7,7 +7,7 @@ cd "$(dirname "$0")/../.."
 
 build=build/logic
 rtl="rtl/hilrow_controller.sv"
-benches="benches/hilrow_macro_driver.sv benches/hilrow_macro_cosim.sv"
+host="benches/hilrow_bench_pkg.sv benches/hilrow_bench_driver.sv benches/hilrow_bench_host.sv"
 passed=0
 failed=0
 
@@ -76,7 +76,8 @@ result "controller synthesis" $status
 
 status=0
 iverilog -g2012 -Wall -Wno-timescale -o "$build/cosim_tb.vvp" \
-  $rtl $benches tests/logic/core_model.sv tests/logic/cosim_tb.sv || status=1
+  $rtl $host benches/hilrow_cosim.sv tests/logic/core_model.sv tests/logic/cosim_tb.sv \
+  || status=1
 result "cosim testbench build" $status
 
 cosim_case() {
@@ -127,8 +128,8 @@ cosim_case dout_on_write +dout_on_write \
 
 status=0
 iverilog -g2012 -Wall -Wno-timescale -o "$build/march_tb.vvp" \
-  $rtl benches/hilrow_march_driver.sv benches/hilrow_march_cosim.sv \
-  tests/logic/core_model.sv tests/logic/march_tb.sv || status=1
+  $rtl $host benches/hilrow_cosim.sv tests/logic/core_model.sv tests/logic/march_tb.sv \
+  || status=1
 result "march testbench build" $status
 
 march_case() {
@@ -182,7 +183,7 @@ march_model_case() {
 
 status=0
 iverilog -g2012 -Wall -Wno-timescale -o "$build/march_model_tb.vvp" \
-  $rtl benches/hilrow_march_driver.sv model/hilrow_core_model.sv \
+  $rtl $host model/hilrow_core_model.sv model/hilrow_model_harness.sv \
   benches/march_model_tb.sv || status=1
 result "march model build" $status
 

@@ -303,8 +303,8 @@ cores, one core a simulation).
 | `cells/` | SPICE subcircuits, one block a file |
 | `rtl/` | the controller |
 | `flow/` | the controller's OpenROAD flow settings, constraints and driver |
-| `benches/` | ngspice decks and the macro netlist that the macro and march decks share, the cosim bench drivers (the macro pattern and March C-) with their d_cosim tops, the model's March C- testbench, the macro measurement, and the controller's bench and reset test in Icarus with their runners |
-| `model/` | the core's real-number model, its testbenches, the drift shmoo and its recorded parameters |
+| `benches/` | ngspice decks and the macro netlist that the macro and march decks share, the bench driver for the macro pattern and March C-, the host that joins it to the controller, the d_cosim top built on the host, the model's March C- testbench, the macro measurement, and the controller's bench and reset test in Icarus with their runners |
+| `model/` | the core's real-number model, its testbenches and their shared harness, the drift shmoo and its recorded parameters |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `layout/` | the column's Magic script, Magic DRC, the project's LU.b and wide-metal script, and the layout picture |
 | `tests/` | logic and measurement tests, test cases and planted faults |
