@@ -1,9 +1,17 @@
 // ===========================================================================
-// cosim_tb.sv    Macro cosim top on a behavioural or dead core
+// cosim_tb.sv    Cosim top on a behavioural or dead core
 // ===========================================================================
 `timescale 1ns/1ps
 
-module cosim_tb;
+module cosim_tb #(
+  parameter bit MARCH = 1'b0
+);
+
+  localparam integer ACCESSES      = MARCH ? 160 : 64;
+  localparam integer MARKS         = MARCH ? 80  : 32;
+  localparam integer ADDRESS_STEPS = MARCH ? 0   : 10;
+  localparam integer RUN_END       = MARCH ? 240 : 150;
+  localparam integer EDGE_LIMIT    = MARCH ? 300 : 200;
 
   logic        clk = 1'b0;
   logic        dead = 1'b0;
@@ -12,12 +20,12 @@ module cosim_tb;
   wire  [31:0] drive;
   integer      edges = 0, marks = 0, busy_edges = 0, failures = 0;
   integer      idle_edges = 0, address_edges = 0, pattern_only_errors = -1;
-  logic [20:0] order [0:63];
+  logic [20:0] order [0:ACCESSES - 1];
   logic [20:0] address_order [0:9];
 
   always #10 clk = ~clk;
 
-  hilrow_cosim dut (.sense({dout, clk}), .drive);
+  hilrow_cosim #(.MARCH(MARCH)) dut (.sense({dout, clk}), .drive);
 
   core_model core (
     .clk, .ren(drive[0]), .wen(drive[1]), .addr(drive[5:2]), .din(drive[21:6]),
@@ -30,9 +38,11 @@ module cosim_tb;
   // --------------------------------------------------------------------------
   // Expected accesses
   // --------------------------------------------------------------------------
-  // Each entry holds read, address and data.
+  // Each entry holds read, address and data. March elements are listed as
+  // direction, then the read and write of each word, where 0 is 0x0000,
+  // 1 is 0xFFFF and 2 is none.
 
-  initial begin
+  task automatic pattern_order();
     integer count, word;
 
     count = 0;
@@ -55,7 +65,39 @@ module cosim_tb;
                              slot % 5 == 0 ? 16'hAAAA : slot % 5 == 1 ? 16'h3333 :
                              slot % 5 == 2 ? 16'hCCCC : slot % 5 == 3 ? 16'h0F0F :
                                              16'hF0F0};
-  end
+  endtask
+
+  task automatic march_order();
+    integer count, word, direction [0:5], reads [0:5], writes [0:5];
+
+    direction = '{0, 0, 0, 1, 1, 0};
+    reads     = '{2, 0, 1, 0, 1, 0};
+    writes    = '{0, 1, 0, 1, 0, 2};
+    count = 0;
+    for (integer element = 0; element < 6; element++)
+      for (integer k = 0; k < 16; k++) begin
+        word = direction[element] ? 15 - k : k;
+        if (reads[element] != 2) begin
+          order[count] = {1'b1, 4'(word), reads[element] ? 16'hFFFF : 16'h0000};
+          count++;
+        end
+        if (writes[element] != 2) begin
+          order[count] = {1'b0, 4'(word), writes[element] ? 16'hFFFF : 16'h0000};
+          count++;
+        end
+      end
+  endtask
+
+  initial
+    if (MARCH)
+      march_order();
+    else
+      pattern_order();
+
+  function automatic logic differs(input logic [20:0] expected);
+    return drive[0] !== expected[20] || drive[1] !== !expected[20] ||
+           drive[5:2] !== expected[19:16] || (drive[1] && drive[21:6] !== expected[15:0]);
+  endfunction
 
   // --------------------------------------------------------------------------
   // Core port and run length
@@ -63,14 +105,16 @@ module cosim_tb;
 
   always @(posedge clk) begin
     edges++;
-    if (drive[27] && busy_edges < 64) begin
-      if (drive[0] !== order[busy_edges][20] || drive[1] !== !order[busy_edges][20] ||
-          drive[5:2] !== order[busy_edges][19:16] ||
-          (drive[1] && drive[21:6] !== order[busy_edges][15:0])) begin
+    if (drive[27]) begin
+      if (busy_edges >= ACCESSES || differs(order[busy_edges])) begin
         failures++;
         $display("FAIL access %0d is ren=%b wen=%b addr=%0d din=%h", busy_edges,
                  drive[0], drive[1], drive[5:2], drive[21:6]);
       end
+      busy_edges++;
+    end else if (MARCH && drive[30] && !drive[29] && (drive[0] || drive[1])) begin
+      failures++;
+      $display("FAIL access outside the march at edge %0d", edges);
     end
     if (drive[26]) begin
       marks++;
@@ -79,17 +123,12 @@ module cosim_tb;
         $display("FAIL mark without a read at edge %0d", edges);
       end
     end
-    if (drive[27])
-      busy_edges++;
 
     // address pass after one idle edge, with mark and busy low
-    if (busy_edges == 64 && !drive[27]) begin
+    if (!MARCH && busy_edges == ACCESSES && !drive[27]) begin
       if (drive[0] || drive[1]) begin
-        if (idle_edges != 1 || address_edges >= 10 ||
-            drive[0] !== address_order[address_edges][20] ||
-            drive[1] !== !address_order[address_edges][20] ||
-            drive[5:2] !== address_order[address_edges][19:16] ||
-            (drive[1] && drive[21:6] !== address_order[address_edges][15:0])) begin
+        if (idle_edges != 1 || address_edges >= ADDRESS_STEPS ||
+            differs(address_order[address_edges])) begin
           failures++;
           $display("FAIL address access %0d after %0d idle edges is ren=%b wen=%b addr=%0d din=%h",
                    address_edges, idle_edges, drive[0], drive[1], drive[5:2], drive[21:6]);
@@ -104,7 +143,7 @@ module cosim_tb;
   // Errors up to the first edge after the pattern, before the address pass
   // and the hold of DOUT through its writes can add any
   always @(negedge clk)
-    if (busy_edges == 64 && idle_edges == 1 && pattern_only_errors < 0)
+    if (!MARCH && busy_edges == ACCESSES && idle_edges == 1 && pattern_only_errors < 0)
       pattern_only_errors = dut.host.driver.errors;
 
   // reset released at a rising edge
@@ -121,14 +160,15 @@ module cosim_tb;
       force dut.host.cal_done = 1'b0;
     void'($value$plusargs("first_pass=%d", first_pass));
 
-    while (drive[29] !== 1'b1 && edges < 200)
+    while (drive[29] !== 1'b1 && edges < EDGE_LIMIT)
       @(posedge clk);
-    if (drive[29] !== 1'b1 || dut.host.driver.edges > 150) begin
+    if (drive[29] !== 1'b1 || dut.host.driver.edges > RUN_END) begin
       failures++;
       $display("FAIL done at edge %0d", dut.host.driver.edges);
     end
     repeat (10) @(posedge clk);
-    if (drive[30] && (marks != 32 || busy_edges != 64 || address_edges != 10)) begin
+    if (drive[30] && (marks != MARKS || busy_edges != ACCESSES ||
+                      address_edges != ADDRESS_STEPS)) begin
       failures++;
       $display("FAIL %0d marked reads, %0d busy edges and %0d address accesses",
                marks, busy_edges, address_edges);
@@ -139,7 +179,8 @@ module cosim_tb;
     end
 
     $display("run_edges = %0d", dut.host.driver.edges);
-    $display("errors_before_address_pass = %0d", pattern_only_errors);
+    if (!MARCH)
+      $display("errors_before_address_pass = %0d", pattern_only_errors);
     $display("failures = %0d", failures);
     if (failures != 0)
       $fatal(1, "cosim testbench failed");

@@ -53,6 +53,19 @@ result() {
   fi
 }
 
+# top_case TOP NAME PLUSARG [NAME OP VALUE]... runs build/logic/TOP_tb.vvp
+top_case() {
+  local top=$1 name=$2 plusarg=$3 log="$build/$1_$2.log" status=0
+  shift 3
+  vvp -n "$build/${top}_tb.vvp" "$plusarg" > "$log" 2>&1 || status=1
+  expect "$log" failures == 0 || status=1
+  while [ $# -gt 0 ]; do
+    expect "$log" "$1" "$2" "$3" || status=1
+    shift 3
+  done
+  result "$top $name" $status
+}
+
 # ----------------------------------------------------------------------------
 # Controller
 # ----------------------------------------------------------------------------
@@ -74,22 +87,15 @@ result "controller synthesis" $status
 # sees it. The write data through to DOUT moves 32 bits at the turn between
 # the two passes and 64 more in the address pass.
 
+cosim_sources="$rtl $host benches/hilrow_cosim.sv tests/logic/core_model.sv
+               tests/logic/cosim_tb.sv"
+
 status=0
-iverilog -g2012 -Wall -Wno-timescale -o "$build/cosim_tb.vvp" \
-  $rtl $host benches/hilrow_cosim.sv tests/logic/core_model.sv tests/logic/cosim_tb.sv \
-  || status=1
+iverilog -g2012 -Wall -Wno-timescale -o "$build/cosim_tb.vvp" $cosim_sources || status=1
 result "cosim testbench build" $status
 
 cosim_case() {
-  local name=$1 plusarg=$2 log="$build/cosim_$1.log" status=0
-  shift 2
-  vvp -n "$build/cosim_tb.vvp" "$plusarg" > "$log" 2>&1 || status=1
-  expect "$log" failures == 0 || status=1
-  while [ $# -gt 0 ]; do
-    expect "$log" "$1" "$2" "$3" || status=1
-    shift 3
-  done
-  result "cosim $name" $status
+  top_case cosim "$@"
 }
 
 cosim_case dead   +dead            pattern_errors == 592 calibration_fail == 1 \
@@ -127,21 +133,12 @@ cosim_case dout_on_write +dout_on_write \
 # data through to DOUT must fail, whether calibration sees it or not.
 
 status=0
-iverilog -g2012 -Wall -Wno-timescale -o "$build/march_tb.vvp" \
-  $rtl $host benches/hilrow_cosim.sv tests/logic/core_model.sv tests/logic/march_tb.sv \
-  || status=1
+iverilog -g2012 -Wall -Wno-timescale -P cosim_tb.MARCH=1 -o "$build/march_tb.vvp" \
+  $cosim_sources || status=1
 result "march testbench build" $status
 
 march_case() {
-  local name=$1 plusarg=$2 log="$build/march_$1.log" status=0
-  shift 2
-  vvp -n "$build/march_tb.vvp" "$plusarg" > "$log" 2>&1 || status=1
-  expect "$log" failures == 0 || status=1
-  while [ $# -gt 0 ]; do
-    expect "$log" "$1" "$2" "$3" || status=1
-    shift 3
-  done
-  result "march $name" $status
+  top_case march "$@"
 }
 
 march_case good   +first_pass=4    march_errors == 0    calibration_fail == 0 \
