@@ -209,6 +209,7 @@ test: layout drc rules
 	tests/logic/run.sh
 	tclsh tests/macro_post.test
 	tclsh tests/leakage_state.test
+	tclsh tests/cell_state.test
 	tclsh tests/kit_rules.test
 	tclsh tests/drift_shmoo.test
 	for config in signoff/*.toml; do \

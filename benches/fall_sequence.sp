@@ -45,7 +45,7 @@ XBOD odd  odd_s  vdd_bench 0 sg13g2_buf_4
 .include cells/hilrow_sense_timing.sp
 .include cells/hilrow_column.sp
 .include cells/hilrow_core.sp
-.include benches/power_up_state.inc
+.include benches/random_state.inc
 
 XCORE clk ren wen a0 lo lo lo
 + even odd even odd even odd even odd even odd even odd even odd even odd

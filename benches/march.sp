@@ -9,12 +9,13 @@ Hilrow march bench, calibration and March C- on transistors
 +                    delay={request_delay}
 
 * ----------------------------------------------------------------------------
-* Core cells
+* Core cells and starting states
 * ----------------------------------------------------------------------------
 
 .include cells/hilrow_sense_timing.sp
 .include cells/hilrow_column.sp
 .include cells/hilrow_core.sp
+.include benches/random_state.inc
 
 * ----------------------------------------------------------------------------
 * Run
