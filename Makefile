@@ -114,13 +114,35 @@ flow:
 # ----------------------------------------------------------------------------
 # Guard step, 50 mismatch samples of the read path at every corner
 # ----------------------------------------------------------------------------
+# The samples leave out the restore reads, which no mismatch row judges.
+# Progress is the count of finished runs, out of 306.
 
-CORNERS := tt,ss_cold,ff_hot,sf_cold,fs_hot
+CORNERS     := tt,ss_cold,ff_hot,sf_cold,fs_hot
+GUARD_JOBS  ?= 8
+GUARD_POINT := --samples 50 --at sweep_codes=11 --at restore_reads=0 -j $(GUARD_JOBS)
 
-guard-step:
-	signoff sim $(CONFIG) read_path --corner $(CORNERS) --samples 50 \
-	  --at sweep_codes=11 --out build/guard_step
-	tclsh benches/guard_step_summary.tcl build/guard_step \
+# Each corner is named with its own supply and temperature, because a bare
+# corner also runs the points of every row of the bench there.
+GUARD_RUNS := "signoff/hilrow.toml tt 1.2 27" \
+              "signoff/hilrow.toml ss_cold 0.9 -20" \
+              "signoff/hilrow.toml ff_hot 1.3 85" \
+              "signoff/hilrow.toml sf_cold 0.9 -20" \
+              "signoff/hilrow.toml fs_hot 0.9 85" \
+              "benches/crossings.toml ss_cold_bcs 0.9 -20"
+
+guard-step: layout
+	rm -rf build/guard_step && mkdir -p build/guard_step
+	( for run in $(GUARD_RUNS); do \
+	    set -- $$run; \
+	    signoff sim $$1 read_path --corner $$2 --at vdd=$$3 --at temp=$$4 $(GUARD_POINT) \
+	      --out build/guard_step/$$2 || exit 1; \
+	  done ) > build/guard_step/sim.log 2>&1 & run=$$!; \
+	while kill -0 $$run 2>/dev/null; do \
+	  sleep 60; \
+	  echo "guard-step: $$(grep -l '^read_access_ns' build/guard_step/*/spec/read_path/*/command.log 2>/dev/null | wc -l) of 306 runs"; \
+	done; \
+	wait $$run || { tail -n 20 build/guard_step/sim.log; exit 1; }
+	tclsh benches/guard_step_summary.tcl build/guard_step/* \
 	  > build/guard_step/summary.txt || { cat build/guard_step/summary.txt; exit 1; }
 	cat build/guard_step/summary.txt
 
@@ -128,9 +150,22 @@ guard-step:
 # Corner crossings outside the locked corners
 # ----------------------------------------------------------------------------
 
-crossings:
+# The seven macro runs take about 25 minutes each, one core a run, and the
+# progress is the last cycle that each has printed.
+
+CROSSINGS_JOBS ?= 8
+
+crossings: layout cosim
 	signoff sim benches/crossings.toml butterfly write_margin read_path \
-	  fall_sequence --out build/crossings
+	  fall_sequence macro -j $(CROSSINGS_JOBS) --out build/crossings \
+	  > build/crossings.log 2>&1 & run=$$!; \
+	while kill -0 $$run 2>/dev/null; do \
+	  sleep 60; \
+	  for log in build/crossings/spec/macro/*/run.log; do \
+	    test -f $$log && echo "$$(basename $$(dirname $$log)): $$(grep -h 'macro bench: cycle' $$log | tail -n 1)"; \
+	  done; \
+	done; \
+	wait $$run; status=$$?; cat build/crossings.log; exit $$status
 
 # ----------------------------------------------------------------------------
 # Core model at the typical corner, and its drift shmoo

@@ -1,23 +1,29 @@
 # ============================================================================
 # guard_step_summary.tcl    Sums up the guard-step mismatch runs
 # ============================================================================
-# Usage: tclsh benches/guard_step_summary.tcl build/guard_step
+# Usage: tclsh benches/guard_step_summary.tcl FOLDER ...
 #
-# Reads the command log of every read-path run under the folder, and prints
-# for each corner the spread of the mismatch samples beside the nominal
-# run's slow-cell time. A run that printed no first passing code, or whose
-# transient was aborted, counts as lost.
+# Reads the command log of every read-path run under the folders, and
+# prints for each corner the spread of the mismatch samples beside the
+# nominal run's slow-cell time. A run that printed no first passing code,
+# or whose transient was aborted, counts as lost. The guard holds at a
+# corner when every sample's least step over codes 2 to 10 is at least the
+# nominal 66 mV cell's extra SENSE time there, and every sample, carrying
+# that cell in word 8 on top of its own mismatch, reads every word right
+# at its own locked code.
 
-set folder [lindex $argv 0]
-set runs [glob -nocomplain -directory [file join $folder spec read_path] *]
+set runs {}
+foreach folder $argv {
+  lappend runs {*}[glob -nocomplain -directory [file join $folder spec read_path] *]
+}
 if {[llength $runs] == 0} {
-  puts stderr "no read-path runs under $folder"
+  puts stderr "no read-path runs under $argv"
   exit 1
 }
 
 set names {first_passing_code locked_code min_step_ns zero_slack_margin_ns
            capture_margin_ns sense_time_ns locked_errors read_current_ua
-           slow_extra_ns}
+           slow_extra_ns mean_step_ns}
 
 proc figures {log} {
   set channel [open $log]
@@ -31,6 +37,10 @@ proc figures {log} {
     if {[regexp {^([a-z_0-9]+) = (-?[0-9.eE+-]+)$} $line -> name value]} {
       dict set result $name $value
     }
+  }
+  if {[dict exists $result sae_code2_ns] && [dict exists $result sae_code10_ns]} {
+    dict set result mean_step_ns [expr {([dict get $result sae_code10_ns] \
+                                        - [dict get $result sae_code2_ns]) / 8.0}]
   }
   return $result
 }
@@ -46,7 +56,7 @@ set lost    [dict create]
 foreach run [lsort $runs] {
   set tail [file tail $run]
   set log [file join $run command.log]
-  if {![regexp {^(tt|ss_cold|ff_hot|sf_cold|fs_hot)} $tail -> corner]} {
+  if {![regexp {^(tt|ss_cold_bcs|ss_cold|ff_hot|sf_cold|fs_hot)} $tail -> corner]} {
     puts stderr "run $tail names no corner"
     exit 1
   }
@@ -98,8 +108,25 @@ foreach corner $corners {
   if {$count > 0 && [dict exists $nominal $corner]} {
     set slow [dict get $nominal $corner slow_extra_ns]
     lassign [spread $list min_step_ns] least
+    lassign [spread $list mean_step_ns] - - mean sigma
+    set short 0
+    set wrong 0
+    foreach entry $list {
+      if {[dict get $entry min_step_ns] < $slow} { incr short }
+      if {[dict get $entry locked_errors] > 0} { incr wrong }
+    }
+    if {$mean eq "-"} {
+      puts "  no step spread, since no sample swept codes 2 to 10"
+      set status 1
+    } else {
+      puts [format "  step spread, sigma over mean of the mean step: %.2f%%" \
+        [expr {100.0 * $sigma / $mean}]]
+    }
     puts [format "  least step less the nominal slow cell's extra time: %.4g ns" \
       [expr {$least - $slow}]]
+    puts "  samples with a least step below that time: $short"
+    puts "  samples with a wrong bit at their locked code: $wrong"
+    if {$short > 0 || $wrong > 0} { set status 1 }
   } else {
     puts "  no samples, or no nominal run with the slow cell"
     set status 1

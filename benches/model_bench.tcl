@@ -109,7 +109,8 @@ set run [figures $log]
 foreach {name value} $parameters {
     puts "$name = $value"
 }
-foreach name {first_passing_code zero_slack_margin_ns locked_errors} {
+foreach name {first_passing_code zero_slack_margin_ns locked_errors restore_errors
+              restore_level} {
     puts "block_$name = [number $block $name]"
 }
 foreach name {pattern_errors lock_cycles calibration_fail locked_code read_access_ns} {

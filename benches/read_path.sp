@@ -17,6 +17,10 @@ Hilrow read path, code sweep and reads at the locked code
 * Code 10 ends the range of the least step, and mismatch runs stop sooner.
 .param sweep_codes=11
 .csparam sweep_codes={sweep_codes}
+
+* reads that check the delay line's restore, left out of mismatch runs
+.param restore_reads=1
+.csparam restore_reads={restore_reads}
 .param lock0={lock - 2*floor(lock/2)}
 .param lock1={floor(lock/2) - 2*floor(lock/4)}
 .param lock2={floor(lock/4) - 2*floor(lock/8)}
@@ -187,7 +191,7 @@ set xtrtol=7
 
 save vdd clk sae dout xcol.sense rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7
 + rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 i(vstack) slow_vt
-+ xtim.repl xtim.dlo xtim.sen xcol.xsl.m xcol.xsl.mb
++ xtim.repl xtim.dlo xtim.sen xcol.xsl.m xcol.xsl.mb xtim.xdly.x
 let sweep_end = 10e-9 + 40e-9 * sweep_codes
 tran 0.1n $&sweep_end 0 0.5n
 rusage traniter
@@ -308,14 +312,20 @@ set half = "$&half"
 * Cycle k reads word k, then word 1 is written with a 1 and read again.
 * Word 8 takes the slow cell's threshold shift on both read devices. The
 * capture margin is the least time from SENSE to the SAE rise over the
-* reads of a 1.
+* reads of a 1. Word 1 is then written back to 0 and read, and word 0 is
+* read at code 10 right after two writes (cycle 22), after ten idle cycles
+* (34) and right after a read at code 15 (37). DOUT is 0 before each of
+* these, so a delay line that starts a read partly discharged shows as a
+* wrong bit. Code 10 ends close to the fall of CLK at ss_cold, so these
+* reads are judged just before the next rise, by their capture alone.
 
 alterparam post = 1
 alterparam lock = $lock
 reset
 alter @n.xcol.xc8.xra.nsg13_lv_nmos[delvto] = $shift
 alter @n.xcol.xc8.xrd.nsg13_lv_nmos[delvto] = $shift
-tran 0.1n 370n 0 0.5n
+let locked_end = 370e-9 + 400e-9 * restore_reads
+tran 0.1n $&locked_end 0 0.5n
 rusage traniter
 let locked_errors = 0
 let capture = 1
@@ -361,6 +371,57 @@ foreach cycle 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 17
       if dout_cross - capture_rise > capture_dout
         let capture_dout = dout_cross - capture_rise
       end
+    end
+  end
+end
+
+if restore_reads > 0
+
+* word 1 back at 0
+  foreach cycle 19 23 35
+    let sample = 9e-9 + 20e-9 * $cycle + 10.5e-9
+    meas tran level find v(dout) at=$&sample
+    if level > $half
+      let locked_errors = locked_errors + 1
+    end
+  end
+
+  * reads at code 10 after writes, idle cycles and a read at code 15
+  let restore_errors = 0
+  let restore_level = 1
+  foreach cycle 22 34 37
+    let start = 9e-9 + 20e-9 * $cycle
+    let sample = start + 20.5e-9
+    meas tran level find v(dout) at=$&sample
+    if level < $half
+      let restore_errors = restore_errors + 1
+    end
+    meas tran clk_rise when v(clk)=$half rise=1 td=$&start
+    meas tran line_level find v(xtim.xdly.x) at=$&clk_rise
+    if line_level / v(vdd)[0] < restore_level
+      let restore_level = line_level / v(vdd)[0]
+    end
+  end
+
+end
+
+* read access, CLK to DOUT, over the reads at the locked code that move DOUT
+let read_access = 0
+set access_cycles = ( 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 17 )
+if restore_reads > 0
+  set access_cycles = ( $access_cycles 19 23 35 )
+end
+foreach cycle $access_cycles
+  let start = 9e-9 + 20e-9 * $cycle
+  let settled = start + 0.5e-9
+  let sample = start + 10.5e-9
+  meas tran before find v(dout) at=$&settled
+  meas tran level find v(dout) at=$&sample
+  if (before - $half) * (level - $half) < 0
+    meas tran clk_rise when v(clk)=$half rise=1 td=$&start
+    meas tran dout_cross when v(dout)=$half cross=1 td=$&clk_rise
+    if dout_cross - clk_rise > read_access
+      let read_access = dout_cross - clk_rise
     end
   end
 end
@@ -414,6 +475,12 @@ echo "keeper_slow_ns = $&keeper_slow_ns"
 let capture_dout_ns = capture_dout * 1e9
 echo "sense_slow_ns = $&sense_slow_ns"
 echo "capture_dout_ns = $&capture_dout_ns"
+if restore_reads > 0
+  echo "restore_errors = $&restore_errors"
+  echo "restore_level = $&restore_level"
+end
+let read_access_ns = read_access * 1e9
+echo "read_access_ns = $&read_access_ns"
 .endc
 
 .end

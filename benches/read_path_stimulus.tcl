@@ -9,7 +9,10 @@
 #
 # sweep   codes 0 to 15, each with a read of word 0 (a 1) and of word 1 (a 0)
 # locked  at the locked code, a read of every word in order, a write of a 1
-#         into word 1, and a read of word 1
+#         into word 1, and a read of word 1; then word 1 back to 0, and a
+#         read of word 0 at code 10 right after two writes, after ten idle
+#         cycles, and right after a read at code 15, each with DOUT at 0
+#         before it
 
 proc cycle_time {k} { return [expr {20 * $k + 3}] }
 
@@ -23,6 +26,14 @@ for {set word 0} {$word < 16} {incr word} {
   lappend locked [list 1 0 $word 0 L]
 }
 lappend locked [list 0 1 1 1 L] [list 1 0 1 1 L]
+lappend locked [list 0 1 1 0 L] [list 1 0 1 0 L]
+lappend locked [list 0 1 1 0 L] [list 0 1 1 0 L] [list 1 0 0 0 10]
+lappend locked [list 1 0 1 0 L]
+for {set idle 0} {$idle < 10} {incr idle} {
+  lappend locked [list 0 0 1 0 L]
+}
+lappend locked [list 1 0 0 0 10]
+lappend locked [list 1 0 1 0 L] [list 1 0 1 0 15] [list 1 0 0 0 10]
 
 # pwl NAME SCHEDULE INDEX BIT writes one source, a 0/1 level times vdd
 proc pwl {name schedule field bit} {

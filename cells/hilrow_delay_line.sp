@@ -8,34 +8,57 @@
 * delay is linear and monotonic in the code, follows the bitline's read
 * current over process, supply and temperature, and needs no bias network.
 
-.subckt hilrow_delay_line IN DLY0 DLY1 DLY2 DLY3 OUT VDD VSS
+.subckt hilrow_delay_line IN RWLR DLY0 DLY1 DLY2 DLY3 OUT VDD VSS
 
-* charge while IN is low
-* widened with the unit capacitors to restore code 15 within the low phase
-* at ss, 0.9 V, -20 C
-XPC  X   IN  VDD VDD sg13_lv_pmos w=1.50u l=0.13u ng=1
+* restore
+* X charges whenever no read is in its high phase, so every read starts
+* from VDD whatever came before. 2.2 um brings X back from a code 15 read
+* to within 0.2% of VDD in the low phase at ss, 0.9 V, -20 C.
+XPC  X    RWLR VDD  VDD sg13_lv_pmos w=2.20u l=0.13u ng=1
 
-* read stack copy, access on IN and driver on
-XNA  X   IN  S0  VSS sg13_lv_nmos w=0.40u l=0.13u ng=1
-XND  S0  VDD VSS VSS sg13_lv_nmos w=0.40u l=0.13u ng=1
+* read stack copy, access on IN
+* Three branches of two of the cell's own stacks in series, so the copy
+* tracks the cell's read current at 1.5 times its value, with six times
+* its gate area. A single copy spread the step by 7.7% (one sigma) at ss,
+* 0.9 V, -20 C, two in series and two in parallel by 4.0%, and this one
+* by 3.6%. Three in series held X's start by 0.12 ns more, which let code
+* 1 pass at sf_cold.
+XNA1A X    IN   A1   VSS sg13_lv_nmos w=0.40u l=0.13u ng=1
+XNA1B A1   IN   S0   VSS sg13_lv_nmos w=0.40u l=0.13u ng=1
+XNA2A X    IN   A2   VSS sg13_lv_nmos w=0.40u l=0.13u ng=1
+XNA2B A2   IN   S0   VSS sg13_lv_nmos w=0.40u l=0.13u ng=1
+XNA3A X    IN   A3   VSS sg13_lv_nmos w=0.40u l=0.13u ng=1
+XNA3B A3   IN   S0   VSS sg13_lv_nmos w=0.40u l=0.13u ng=1
 
-* step capacitors, 31.7 fF a unit
-* MIM, so a step does not move with the swing of X. A unit must take longer
-* than the extra time of a cell with 4 sigma less read current on the drawn
-* column's bitline, 0.45 ns at ss, 0.9 V, -20 C.
-XC1  T1  VSS cap_cmim w=4.60u l=4.60u
-XC2  T2  VSS cap_cmim w=4.60u l=9.20u
-XC4  T4  VSS cap_cmim w=9.20u l=9.20u
-XC8  T8  VSS cap_cmim w=9.20u l=18.40u
+* driver copy on RWLR
+* Off outside reads, so the restore never fights the stack. RWLR is up well
+* before the replica trips, so the driver is fully on when IN rises.
+XND1A S0   RWLR D1   VSS sg13_lv_nmos w=0.40u l=0.13u ng=1
+XND1B D1   RWLR VSS  VSS sg13_lv_nmos w=0.40u l=0.13u ng=1
+XND2A S0   RWLR D2   VSS sg13_lv_nmos w=0.40u l=0.13u ng=1
+XND2B D2   RWLR VSS  VSS sg13_lv_nmos w=0.40u l=0.13u ng=1
+XND3A S0   RWLR D3   VSS sg13_lv_nmos w=0.40u l=0.13u ng=1
+XND3B D3   RWLR VSS  VSS sg13_lv_nmos w=0.40u l=0.13u ng=1
+
+* step capacitors, 50 fF a unit
+* MIM, so a step does not move with the swing of X. The least step, less
+* 3 sigma of its spread and a tenth, must exceed the extra SENSE time of
+* the 66 mV slow cell on the drawn column, 0.48 ns at ss, 0.9 V, -20 C,
+* and still clear it with the bcs capacitance, which shortens every step
+* by 17%.
+XC1  T1   VSS  cap_cmim w=5.75u  l=5.75u
+XC2  T2   VSS  cap_cmim w=5.75u  l=11.50u
+XC4  T4   VSS  cap_cmim w=11.50u l=11.50u
+XC8  T8   VSS  cap_cmim w=11.50u l=23.00u
 
 * capacitor switches
 * PMOS alone, because X only swings from VDD down to the sense trip. Widths
 * scale with their capacitors, so every unit sees the same switch time
 * constant and the steps stay even at low codes.
-XP1  X   DLYB0 T1  VDD sg13_lv_pmos w=0.90u l=0.13u ng=1
-XP2  X   DLYB1 T2  VDD sg13_lv_pmos w=1.80u l=0.13u ng=1
-XP4  X   DLYB2 T4  VDD sg13_lv_pmos w=3.60u l=0.13u ng=1
-XP8  X   DLYB3 T8  VDD sg13_lv_pmos w=7.20u l=0.13u ng=1
+XP1  X   DLYB0 T1  VDD sg13_lv_pmos w=1.35u l=0.13u ng=1
+XP2  X   DLYB1 T2  VDD sg13_lv_pmos w=2.70u l=0.13u ng=1
+XP4  X   DLYB2 T4  VDD sg13_lv_pmos w=5.40u l=0.13u ng=1
+XP8  X   DLYB3 T8  VDD sg13_lv_pmos w=10.80u l=0.13u ng=1
 
 * idle capacitors held at VDD
 * A capacitor off the line would otherwise float, and it joins X at the

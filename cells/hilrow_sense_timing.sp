@@ -42,10 +42,12 @@ XWDE WDE    WDE_N VDD VSS sg13g2_inv_4
 * The replica wordline is taken from CLK itself, four gate stages ahead of
 * the read wordlines, and the replica has six active stacks. Together they
 * give the lead over every column that the fixed path and two steps need.
+* RWLR also restores the delay line outside reads, so a code beyond the
+* high phase never ends and its SAE never rises.
 
 XRWR RWLR   RD    CLK VDD VSS sg13g2_and2_2
 XREP RWLR PCH_B PARK REPL VDD VSS hilrow_replica
-XDLY REPL DLY0 DLY1 DLY2 DLY3 DLO VDD VSS hilrow_delay_line
+XDLY REPL RWLR DLY0 DLY1 DLY2 DLY3 DLO VDD VSS hilrow_delay_line
 
 * replica wordline wire, 16 cells of 5 um on Metal1
 XWRR RWLR VSS cparasitic c=16f

@@ -16,7 +16,15 @@ Cause
   These levels are from a copy of run F2's ss_cold deck with more probes.
 
 Fix
-  Not made yet; the row fall_sequence_read stands in the pending list. The
-  node must be restored in every low phase, or its precharge strengthened
-  without the timestep stop that a 1.8 um device caused (note "Guard step
-  short on the drawn bitline").
+  The charge device of X and the drivers of the stack copy take their
+  gates from the replica wordline RWLR, and the access devices keep REPL.
+  X is therefore charged whenever no read is in its high phase, and the
+  path from REPL to SAE gains no gate. The read-path bench now reads word 0
+  at code 10 right after two writes, after ten idle cycles and right after
+  a read at code 15, with DOUT at 0 before each, and prints the wrong bits
+  and the least level of X at their rising edges. Its rows ask for no
+  wrong bit and X at 0.98 VDD or more at every corner.
+
+  A code whose delay ends after RWLR falls now never ends, since X is
+  restored from the fall of CLK on, so its SAE never rises. At ss_cold that
+  is code 12 and above, beyond the lock range of 3 to 10.
