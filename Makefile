@@ -122,13 +122,14 @@ GUARD_JOBS  ?= 8
 GUARD_POINT := --samples 50 --at sweep_codes=11 --at restore_reads=0 -j $(GUARD_JOBS)
 
 # Each corner is named with its own supply and temperature, because a bare
-# corner also runs the points of every row of the bench there.
-GUARD_RUNS := "signoff/hilrow.toml tt 1.2 27" \
-              "signoff/hilrow.toml ss_cold 0.9 -20" \
-              "signoff/hilrow.toml ff_hot 1.3 85" \
+# corner also runs the points of every row of the bench there. The corners
+# nearest the guard run first.
+GUARD_RUNS := "signoff/hilrow.toml ss_cold 0.9 -20" \
+              "benches/crossings.toml ss_cold_bcs 0.9 -20" \
               "signoff/hilrow.toml sf_cold 0.9 -20" \
               "signoff/hilrow.toml fs_hot 0.9 85" \
-              "benches/crossings.toml ss_cold_bcs 0.9 -20"
+              "signoff/hilrow.toml ff_hot 1.3 85" \
+              "signoff/hilrow.toml tt 1.2 27"
 
 guard-step: layout
 	rm -rf build/guard_step && mkdir -p build/guard_step

@@ -7,7 +7,8 @@ Hilrow design review findings
 
 The plan was reviewed before design work by reviewers with no part in it,
 and a second set of cases was worked from the plan and the specification
-without simulation. Every finding below held for the plan. The table gives
+without simulation. Findings 21 to 26 come from the same review of the
+plan's stages beyond the specification. Every finding below held for the plan. The table gives
 the failing case, its severity, the fix, and the test or run that covers it.
 A run listed as open is on the pending list of the sign-off configuration.
 
@@ -193,6 +194,62 @@ A run listed as open is on the pending list of the sign-off configuration.
      - Controller bench (note "Calibration controller"), which also fails
        if a request moves with the clock low between the release and
        cal_done.
+
+   * - 21
+     - The delay line's node X was charged only while REPL was low, so
+       after writes, idle cycles or a read it started the next read partly
+       charged. Neither gating REPL before the delay line nor keeping RBLR
+       precharged outside reads restored it in time, and a gate in front of
+       the delay line added about 0.5 ns to the fixed path at ss_cold.
+     - high
+     - The charge device of X and the drivers of the stack copy take their
+       gates from RWLR, and the access devices keep REPL. X charges
+       whenever no read is in its high phase.
+     - Rows restore_errors and restore_level at every corner (read-path
+       reads at code 10 after two writes, after ten idle cycles and after
+       a read at code 15), run D3. ``make fall-sequence``, run F3.
+   * - 22
+     - One copy of the read stack spread the step by 7.2% (one sigma) at
+       ss_cold, and with the bcs capacitance (crossing ss_cold_bcs) every
+       step shrinks with the MIM while the slow cell's extra time does not.
+     - high
+     - The stack copy is three branches of two cell stacks (3.6% spread),
+       and the unit grew until 0.9 times the least step, less three sigma
+       of its spread, clears the 66 mV cell's extra time at ss_cold. The
+       ten mismatch samples in CI carry the 66 mV cell in word 8.
+     - ``make guard-step`` at every corner and at ss_cold_bcs, run G2
+       (note "Guard-step sizing"). Rows read_path_first_code_mismatch and
+       read_path_locked_errors_mismatch.
+   * - 23
+     - A 100 fF boost capacitor for the write assist overstresses the pass
+       devices at 1.3 V.
+     - high
+     - About 75 fF, for the write-assist mode.
+     - Not built yet. The write-assist mode is later work.
+   * - 24
+     - At 0.7 V the fall sequence overruns the low phase at 50 MHz.
+     - high
+     - Low-voltage figures at 25 MHz until the fall-sequence bench shows
+       50 MHz at 0.8 V.
+     - Not built yet. The write-assist mode is later work.
+   * - 25
+     - CI printed 188 to 210 CPU minutes, and the new stages add rows.
+     - medium
+     - The stretch row at 1.2 V, 85 C is timed by the read-path bench
+       instead of a macro run, and the restore reads are reads inside the
+       existing read-path runs.
+     - The CPU minutes that ``.ci/run`` prints, in the README (run N2).
+   * - 26
+     - The macro bench stopped on a tiny timestep at ss, 0.9 V, 85 C, a
+       point of the specified range that no locked corner reaches, since
+       all 256 cells started at their metastable point.
+     - high
+     - Every cell, latch and flip-flop of the macro, March C- and
+       fall-sequence benches starts from a fixed-seed random state written
+       by ``benches/cell_state.tcl``.
+     - ``tests/cell_state.test``. ``make crossings`` runs the macro at the
+       seven vertices of the range that CI leaves out, run C2 (note
+       "Corner crossings").
 
 2. Findings from the design work
 ================================

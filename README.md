@@ -5,8 +5,9 @@ scratchpad and register storage of a low-voltage processor. Each cell has a
 two-transistor read stack on its own read bitline, so a read never disturbs
 the stored node and the cell is sized for write and retention alone. The
 sense enable is timed by a replica read bitline and a 4-bit delay line that
-is itself a small bitline, discharged by a copy of the cell's read stack.
-The macro's controller calibrates the delay code after reset.
+is itself a small bitline, discharged by a copy of the cell's read stack
+and restored whenever no read is in its high phase. The macro's controller
+calibrates the delay code after reset.
 
 ## 1. Block diagram
 
@@ -37,7 +38,7 @@ subcircuit a file in `cells/`.
 | hilrow_write_driver | DIN WPCH_B WDE WBL WBLB VDD VSS | write bitline precharge and drive |
 | hilrow_column | DIN DOUT WWL0..15 RWL0..15 PCH_B PARK WPCH_B WDE SAE VDD VDDA VSS | 16 cells with their periphery |
 | hilrow_replica | RWLR PCH_B PARK REPL VDD VSS | replica bitline, 6 active stacks of 16 |
-| hilrow_delay_line | IN DLY0..3 OUT VDD VSS | read-stack copy discharging 0 to 15 MIM units |
+| hilrow_delay_line | IN RWLR DLY0..3 OUT VDD VSS | read-stack copy discharging 0 to 15 MIM units, restored outside reads |
 | hilrow_sense_timing | CLK REN_L WEN_L DLY0..3 CLKP LOPEN RD PCH_B PARK WPCH_B WDE SAE VDD VSS | fall sequence, phase control, replica wordline, replica, delay line and SAE |
 | hilrow_row_decoder | A0..3 RE WE CLKP RWL0..15 WWL0..15 VDD VSS | predecode and wordline drivers |
 | hilrow_core | see section 3 | input latches, timing, decoder and 16 columns |
