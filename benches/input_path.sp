@@ -36,7 +36,9 @@ XBFA  rq_fall fall_src vdd_bench 0 sg13g2_buf_1
 * Input latches
 * ----------------------------------------------------------------------------
 * The core has 26 latches on LOPEN, so 24 more, as one instance with a
-* multiplier, load it beside the two that are measured.
+* multiplier, load it beside the two that are measured. The multiplier
+* reaches the kit cell's devices, since 24 separate instances gave the same
+* figures within 0.3 ps at 3.7 times the CPU time.
 
 XHRI rq_rise_h rq_rise   vdd_core 0 sg13g2_dlygate4sd3_1
 XHFA rq_fall_h rq_fall   vdd_core 0 sg13g2_dlygate4sd3_1
@@ -50,24 +52,32 @@ XLOAD qload lo lopen vdd_core 0 sg13g2_dlhq_1 m=24
 * ----------------------------------------------------------------------------
 * Fall sequence and latch control
 * ----------------------------------------------------------------------------
-* These are the cells of hilrow_sense_timing from CLK to LOPEN, with the
-* gates that load CLK, CLKP, D1, D2 and LOPEN there and in the row
-* decoder. The timing block idles, so the loads' other inputs are low.
+* The timing block idles at code 0 with both requests low, and the row
+* decoder's two gates on CLKP load it as in the core.
 
-XCKP clkp     clk      vdd_core 0 sg13g2_buf_2
-XD1  d1       clkp     vdd_core 0 sg13g2_dlygate4sd3_1
-XD2  d2       d1       vdd_core 0 sg13g2_dlygate4sd3_1
-XD3  d3       d2       vdd_core 0 sg13g2_dlygate4sd3_1
-XLON lopen_n0 clk d3   vdd_core 0 sg13g2_nor2_1
-XLOB lopen    lopen_n0 vdd_core 0 sg13g2_buf_4
+.include cells/hilrow_sense_timing.sp
 
-XRWR rwlr   lo    clk  vdd_core 0 sg13g2_and2_2
-XWDN wde_n  clkp  d1 lo vdd_core 0 sg13g2_o21ai_1
-XSEN sen_n  clkp  d2 lo vdd_core 0 sg13g2_o21ai_1
-XPCH pch_b  lopen lo   vdd_core 0 sg13g2_nand2_2
-XWPC wpch_b lopen lo   vdd_core 0 sg13g2_nand2_2
-XRPH rph    lo    clkp vdd_core 0 sg13g2_and2_2
-XWPH wph    lo    clkp vdd_core 0 sg13g2_and2_2
+XTIM clk lo lo lo lo lo lo
++ clkp lopen rd pch_b park wpch_b wde sae vdd_core 0 hilrow_sense_timing
+
+XRPH rph lo clkp vdd_core 0 sg13g2_and2_2
+XWPH wph lo clkp vdd_core 0 sg13g2_and2_2
+
+* ----------------------------------------------------------------------------
+* Starting state
+* ----------------------------------------------------------------------------
+* Every latch starts as its input holds it while LOPEN is high, and the
+* delay line as it idles, restored with every unit held at VDD. Matched
+* latches otherwise start at their metastable point. The nodes inside the
+* delay line's stacks are left to the operating point.
+
+.ic v(xlri.qint)=0     v(xlri.qint_b)={vdd}
+.ic v(xlfa.qint)={vdd} v(xlfa.qint_b)=0
+.ic v(xload.qint)=0    v(xload.qint_b)={vdd}
+.ic v(xtim.rwlr)=0 v(xtim.xrep.rblr)=0 v(xtim.repl)={vdd}
+.ic v(xtim.xdly.x)={vdd} v(xtim.dlo)=0
+.ic v(xtim.xdly.t1)={vdd} v(xtim.xdly.t2)={vdd} v(xtim.xdly.t4)={vdd} v(xtim.xdly.t8)={vdd}
+.ic v(xtim.xdly.dlyb0)={vdd} v(xtim.xdly.dlyb1)={vdd} v(xtim.xdly.dlyb2)={vdd} v(xtim.xdly.dlyb3)={vdd}
 
 * ----------------------------------------------------------------------------
 * Measurements
@@ -77,13 +87,19 @@ XWPH wph    lo    clkp vdd_core 0 sg13g2_and2_2
 set num_threads=1
 save clk rq_rise rq_fall q_rise q_fall lopen vdd_bench
 
+* step cap of 2^-37 s (7.28 ps)
+* A binary step adds to the time without rounding. Steps of 10 ps reached
+* the stop time 1.8e-21 s early, and the forced last step of that length
+* failed on a tiny timestep (note "Input-path bench stops at its stop time").
+set step_cap = 7.275957614183426e-12
+
 * Every tran opens a new plot, so values kept from one run to the next are
 * held in string variables.
 
 * late request, at the pins exactly at the CLK fall
 * The first run finds how far the pins trail their sources, and the
 * second moves the source edges so that the pins cross at the fall.
-tran 0.01n 39.8n
+tran 0.01n 39.8n 0 $step_cap
 let half = v(vdd_bench)[0] / 2
 set half = "$&half"
 meas tran t_fall when v(clk)=$half fall=1 td=15n
@@ -92,7 +108,7 @@ let edge = 20e-9 + t_fall - t_pin
 set edge = "$&edge"
 alterparam t_edge = $edge
 reset
-tran 0.01n 39.8n
+tran 0.01n 39.8n 0 $step_cap
 meas tran t_fall     when v(clk)=$half fall=1 td=15n
 meas tran t_pin_rise when v(rq_rise)=$half rise=1 td=15n
 meas tran t_pin_fall when v(rq_fall)=$half fall=1 td=15n
@@ -135,7 +151,7 @@ foreach step 0 1 2 3 4 5 6 7 8 9 10 11 12 13
   set edge = "$&edge"
   alterparam t_edge = $edge
   reset
-  tran 0.01n 39.8n
+  tran 0.01n 39.8n 0 $step_cap
   meas tran t_rise     when v(clk)=$half rise=1 td=25n
   meas tran t_pin_rise when v(rq_rise)=$half rise=1 td=25n
   meas tran t_pin_fall when v(rq_fall)=$half fall=1 td=25n
