@@ -103,17 +103,21 @@ The port's delays are given in the table below.
 The input path bench (``benches/input_path.sp``, ``make input-path``)
 builds the core's path from the kit's cells. Two request bits, one rising
 and one falling, pass through a delay cell into a latch, driven by an
-``sg13g2_buf_1`` each. The latches are opened and shut by the cells of
-``hilrow_sense_timing`` from CLK to LOPEN, with the same loads on CLK,
-CLKP, the fall sequence and LOPEN as in the core, 26 latches on LOPEN
-among them. Every time is taken at the core pins, at half the supply. The
-hold is found by bisection with ``alterparam``, and is the earliest change
-after the CLK rise that no latch output follows (a negative value lies
-before the rise). The late request reaches the pins exactly at the CLK
+``sg13g2_buf_1`` each. The latches are opened and shut by an instance of
+``hilrow_sense_timing``, idle at code 0, which carries the row decoder's
+two gates on CLKP and 26 latches on LOPEN, as in the core. Every time is
+taken at the core pins, at half the supply. The hold is found by
+bisection with ``alterparam``, and is the earliest change after the CLK
+rise that no latch output follows (a negative value lies before the
+rise). The late request reaches the pins exactly at the CLK
 fall, and the bench gives the time until the latch output follows it.
 
-The bench's figures are listed below, from run IP1 (``make input-path``
-on revision 1f980f9). The SDC holds the same figures.
+The bench's figures are listed below, from run IP2 (``make input-path``
+on revision ee05b19). Against run IP1 (``make input-path`` on revision
+1f980f9, with the timing block's cells retyped) the hold at ss_cold and
+ff_hot is the same, and the other figures moved by up to 4 ps with the
+bench's finer step (note "Input-path bench stops at its stop time"). The
+SDC holds the same figures.
 
 .. list-table::
    :header-rows: 1
@@ -125,15 +129,15 @@ on revision 1f980f9). The SDC holds the same figures.
    * - Hold, first change after the rise that no latch takes
      - -0.402
      - -0.218
-     - -0.234
+     - -0.233
    * - Latch opening after the fall
-     - 3.183
-     - 1.169
-     - 1.395
+     - 3.182
+     - 1.166
+     - 1.392
    * - Latch output after a request at the fall
-     - 3.822
-     - 1.312
-     - 1.596
+     - 3.821
+     - 1.308
+     - 1.593
 
 A request that reaches the pin at the fall of CLK passes its delay cell
 before the latch opens and follows it through, so the fall is the latest

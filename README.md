@@ -104,6 +104,7 @@ The runs are the following.
 | T1, R2 | the transistor and model parts of `make march` (note "March C- test") | f5d4bf2, ad0abfc |
 | L | `signoff sim` of the controller bench and reset test (note "Calibration controller") | 90fd5bf |
 | IP1, CF1 | `make input-path` and `make flow` (note "Controller flow") | 1f980f9 |
+| IP2 | `make input-path`, with the timing block instantiated (note "Controller flow") | ee05b19 |
 
 The read access at ss_cold is 4.95 ns, within the specification's 8 ns but
 over the plan's budget of 4.5 ns. The drawn bitline is heavier than its
@@ -285,7 +286,7 @@ cores, one core a simulation).
 | `make shmoo-run` | locks the model at every point of each process corner and reads the slow word at every other point, on the recorded parameters, and prints the drift figures | under a second (run S) | `build/drift/shmoo.csv` |
 | `make shmoo-png` | draws the shmoo for the datasheet, with matplotlib installed into `build/venv` on first use | 13 seconds with the installation, in the first shmoo before run S | `doc/drift_shmoo.png` |
 | `make fall-sequence` | runs the fall-sequence bench at ss_cold and ff_hot | 26 minutes, 28.5 CPU minutes (run F2, beside other runs) | `build/fall_sequence/` |
-| `make input-path` | runs the input path bench at ss_cold, ff_hot and tt, whose hold and fall figures set the controller's output delays | 3.4 minutes on 2 cores, 5.1 CPU minutes (run IP1) | `build/input_path/` |
+| `make input-path` | runs the input path bench at ss_cold, ff_hot and tt, whose hold and fall figures set the controller's output delays | 11.5 minutes on 2 cores, 17.4 CPU minutes (run IP2) | `build/input_path/` |
 | `make flow` | runs the controller through the stock OpenROAD flow from scratch, times it at the slow and fast corners, and prints its routing violations, slacks, area and cell count | 67 seconds on 2 threads, 1.3 CPU minutes (run CF1) | `build/flow/` |
 | `make guard-step` | runs the read-path bench with 50 mismatch samples at every corner and sums them up | 127 minutes on 8 cores beside other runs, 430 CPU minutes (run G, before the column was drawn; not run since) | `build/guard_step/summary.txt` |
 | `make crossings` | runs the butterfly, write-margin, read-path and fall-sequence benches at the corner crossings of `benches/crossings.toml` | 30 minutes beside other runs, whose load sent the two slow fall-sequence runs past their time-out (run C, before the column was drawn; not run since) | `build/crossings/spec/table.md` |
