@@ -89,7 +89,8 @@ proc spread {list name} {
   set square 0.0
   foreach value $values { set square [expr {$square + ($value - $mean) ** 2}] }
   set sigma [expr {sqrt($square / [llength $values])}]
-  return [list [tcl::mathfunc::min {*}$values] [tcl::mathfunc::max {*}$values] \
+  return [list [format %.4g [tcl::mathfunc::min {*}$values]] \
+               [format %.4g [tcl::mathfunc::max {*}$values]] \
                [format %.4g $mean] [format %.4g $sigma] [llength $values]]
 }
 

@@ -8,9 +8,10 @@ Corner crossings
 The locked corners pair slow process with cold and the worst-case
 passives, and fast process with hot, 1.3 V and the best-case passives.
 ``make crossings`` runs the short benches at the crossings below, which
-no locked corner covers. Each bench runs once at each corner with the
-schematic and its estimated wire loads. The corners and rows are in
-``benches/crossings.toml``, which CI does not run.
+no locked corner covers, and the macro bench once at each vertex of the
+specified range that CI does not run. Each bench runs once at each corner
+with the extracted column in every column position. The corners and rows
+are in ``benches/crossings.toml``, which CI does not run.
 
 .. list-table::
    :header-rows: 1
@@ -41,14 +42,15 @@ schematic and its estimated wire loads. The corners and rows are in
      - 85 C
      - wcs
 
-2. Results
-==========
+2. Results at the crossings
+===========================
 
-The figures below are from ``make crossings`` on revision 9140f70 (run C).
-At the two slow crossings the fall-sequence bench ran past its time-out
-of 30 minutes while other runs loaded the machine, and was run again on
-its own with ``signoff sim benches/crossings.toml fall_sequence`` at those
-two corners (also run C). The bench now has 60 minutes there.
+The figures below are from ``make crossings`` on revision e8848e1 (run
+C2), with the extracted column, the restored and matched delay line, and
+every cell, latch and flip-flop of the fall-sequence bench starting from
+its fixed-seed random state. The benches ran side by side with other runs,
+so their times are not given. The figures of run C, on revision 9140f70
+before the column was drawn, are kept in the revision history.
 
 .. list-table::
    :header-rows: 1
@@ -73,34 +75,52 @@ two corners (also run C). The bench now has 60 minutes there.
      - 401.3
    * - First passing code
      - 2 to 9
-     - 3
      - 2
-     - 3
+     - 2
+     - 2
      - 2
    * - Least step, codes 2 to 10 (ns)
      - none
-     - 0.380
-     - 0.246
-     - 0.358
-     - 0.248
+     - 0.601
+     - 0.399
+     - 0.568
+     - 0.434
    * - Zero-slack margin (ns)
      - at least 0
-     - 0.019
-     - 0.164
-     - 0.021
-     - 0.168
+     - 0.155
+     - 0.283
+     - 0.078
+     - 0.320
    * - Read errors at the locked code, slow cell
      - 0
      - 0
      - 0
      - 0
      - 0
+   * - Wrong bits of the restore reads at code 10
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Least level of the delay line's node at those reads (VDD)
+     - at least 0.98
+     - 0.9999
+     - 1.0000
+     - 1.0000
+     - 1.0000
+   * - Read access of the read-path bench (ns)
+     - none
+     - 4.857
+     - 2.522
+     - 4.654
+     - 2.644
    * - Least fall-sequence step (ns)
      - at least 0.2 (budget)
-     - 0.608
-     - 0.466
-     - 0.614
-     - 0.462
+     - 0.573
+     - 0.457
+     - 0.573
+     - 0.457
    * - Read errors, fall-sequence bench
      - 0
      - 0
@@ -111,10 +131,21 @@ two corners (also run C). The bench now has 60 minutes there.
 Every block works at every crossing, and every row is met. The cell
 margins do not depend on the passives, so each pair of columns with the
 same process agrees. The delay step does: the MIM units are smaller with
-the best-case capacitors, while the bitline's load is an estimated wire
-capacitance that does not follow the capacitor corner. The zero-slack
-margin is least at slow process with typical passives, 0.019 ns, against
-0.061 ns at ss_cold with the worst-case passives, and the slow cell there
-has 66 mV more threshold, over 4 sigma of read current at ss. Once the
-column is drawn and extracted, its bitline follows the capacitor corner
-too.
+the best-case capacitors, while the extracted bitline wiring does not
+follow the capacitor corner. The zero-slack margin is therefore least at
+ss_cold_bcs, 0.078 ns, where the guard step is also checked with mismatch
+(note "Guard-step sizing").
+
+3. Macro bench at the vertices of the range
+===========================================
+
+The locked corners pair slow process with cold at 0.9 V and fast process
+with hot at 1.3 V. The macro bench runs once at each of the seven other
+vertices of 0.9 to 1.3 V and -20 to 85 C at slow and fast process, slow
+with the worst-case passives and fast with the best-case ones, as in the
+locked corners. ss at 1.2 V and 85 C is the point of the stretch row on
+read access, which the read-path bench times in CI. Before the starting
+states were set, the bench stopped on a tiny timestep at ss, 0.9 V, 85 C
+(note "Cells resolved together at the operating point").
+
+MACRO_TABLE

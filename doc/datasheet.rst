@@ -15,7 +15,10 @@ The sense enable (SAE) is timed by a replica read bitline, which trips as
 its own read stacks discharge it, and a 4-bit delay line that adds 0 to 15
 steps. The delay line is itself a small bitline discharged by a copy of the
 cell's read stack, so its step follows the cell's read current over supply
-and temperature. After reset the controller finds the shortest code at
+and temperature. The copy is three branches of two of the cell's own
+stacks in series, which matches the step to 3.6% (one sigma), and the
+delay line's node is charged from the replica wordline whenever no read is
+in its high phase, so every read starts from a full node. After reset the controller finds the shortest code at
 which four known words read back, adds one guard step and locks.
 
 The macro is built from the blocks below. Every analog block is a
@@ -30,7 +33,8 @@ SystemVerilog.
                   pass-through)         fall sequence)                              v
   CLK --------> hilrow_sense_timing ------------------> 16 x hilrow_column -------> DOUT[15:0]
                  fall sequence, phase control,          16 cells, precharge, read
-                 replica, delay line, SAE               sense, flip-flop, write driver
+                 replica, delay line (restored by       sense, flip-flop, write driver
+                 RWLR), SAE
 
 CLK high is the access phase and CLK low the precharge phase. Bitlines are
 charged only in the low phase before the access that needs them and are

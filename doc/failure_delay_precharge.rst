@@ -26,5 +26,7 @@ Fix
   wrong bit and X at 0.98 VDD or more at every corner.
 
   A code whose delay ends after RWLR falls now never ends, since X is
-  restored from the fall of CLK on, so its SAE never rises. At ss_cold that
-  is code 12 and above, beyond the lock range of 3 to 10.
+  restored from the fall of CLK on, so its SAE never rises. At ss_cold SAE
+  rises 9.25 ns after CLK at code 10 (run D3), and each code adds about
+  0.75 ns, so the highest codes never end there. They lie beyond the lock
+  range of 3 to 10, and calibration counts a code without SAE as failing.

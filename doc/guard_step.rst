@@ -2,117 +2,126 @@
 Guard-step sizing
 =====================
 
-1. Run
-======
+1. Design
+=========
 
-``make guard-step`` runs the read-path bench at every corner with 50
-fixed-seed mismatch samples, with the sweep cut at code 10 and word 8 at
-its drawn threshold, and the nominal bench with the slow cell at each
-corner beside them. ``benches/guard_step_summary.tcl`` then sums the run
-logs up. The figures below are from run G, ``make guard-step`` on the cells
-and benches of revision 9140f70, which took 127 minutes on 8 cores beside
-other runs, and 430 CPU minutes.
+Calibration locks one code above the first code at which words 0 to 3
+read back, so the step of the delay line is the margin of every cell that
+calibration does not time. The step must cover the extra SENSE time of a
+cell with 4 sigma less read current, in every die. Two figures set it.
 
-One sample of 250 gave no value: sample 18 at ss_cold stopped on a tiny
-timestep 253 ns into its sweep, with the solver's trouble at the bench's
-clock buffer. The figures at ss_cold are therefore over 49 samples.
+- The step's spread over mismatch, one sigma over its mean, is at most 4%
+  at ss_cold. The stack copy that discharges the delay line's node is
+  three branches of two of the cell's own read stacks in series, six
+  times a stack's gate area, where a single copy spread the step by 7.2%.
+- The unit is sized so that 0.9 times the least step over codes 2 to 10,
+  less three sigma of its spread, is at least the extra SENSE time of the
+  66 mV slow cell at ss_cold. The MIM units shrink with the bcs
+  capacitance while the extracted bitline does not follow them, so the
+  guard is also checked at the crossing ss_cold_bcs (ss devices, bcs
+  passives).
 
-2. Results
+The guard holds at a corner when, in each of 50 fixed-seed mismatch
+samples, the least step over codes 2 to 10 is at least the nominal 66 mV
+cell's extra SENSE time there (the 66 mV cell is 4 sigma or more of read
+current at every corner), and every sample, carrying the 66 mV cell in
+word 8 on top of its own mismatch, reads every word right at its own
+locked code.
+
+2. Runs
+=======
+
+``make guard-step`` runs the read-path bench with 50 samples at each
+corner and at ss_cold_bcs, with the sweep cut at code 10 and without the
+restore reads, beside the nominal run with the slow cell, and
+``benches/guard_step_summary.tcl`` sums the run logs up. Run G2 is
+``make guard-step`` on revision 2b22421, whose cells and benches are
+those of e8848e1, at ss_cold and at ss_cold_bcs only. The other four
+corners were not run in this revision, because the 306 runs take about
+730 CPU minutes and the machine was shared with the crossings. Run D3 is
+``signoff sim`` of the read-path bench without mismatch at every corner,
+at ss_cold_bcs and at the stretch point, and of the model bench at tt, on
+revision e8848e1. Run DL is a scratch deck of the delay line alone with
+ideal input edges and 40 fixed-seed samples at ss_cold, which is not kept
+in the project.
+
+3. Results
 ==========
 
-The table gives, for each corner, the spread over the samples. The slow
-cell's extra time is that of the nominal run, whose cell in word 8 has
-66 mV more threshold on both read devices, 4 sigma or more of read current
-at every corner.
+The sizing figures at ss_cold, from run D3 and the spread of run G2, are
+given below.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - tt
-     - ss_cold
-     - ff_hot
-     - sf_cold
-     - fs_hot
-   * - Samples with a value
-     - 50
-     - 49
-     - 50
-     - 50
-     - 50
-   * - First passing code, least to greatest
-     - 2 to 3
-     - 2 to 4
-     - 2
-     - 2 to 3
-     - 2 to 3
-   * - Read errors at the locked code, every sample
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
-   * - Least step over codes 2 to 10 (ns), least sample
-     - 0.138
-     - 0.356
-     - 0.092
-     - 0.325
-     - 0.210
-   * - Least step, mean and sigma (ns)
-     - 0.149, 0.005
-     - 0.424, 0.035
-     - 0.106, 0.005
-     - 0.388, 0.031
-     - 0.241, 0.013
-   * - Slow cell's extra SENSE time, nominal run (ns)
-     - 0.029
-     - 0.411
-     - 0.018
-     - 0.250
-     - 0.143
-   * - Least step less that time (ns)
-     - 0.109
-     - -0.055
-     - 0.074
-     - 0.076
-     - 0.067
-   * - Read current of the stack copy, sigma over mean
-     - 3.5%
-     - 7.2%
-     - 2.8%
-     - 6.7%
-     - 5.1%
+     - Value
+   * - Least step over codes 2 to 10, nominal
+     - 0.673 ns
+   * - Step spread, one sigma over the mean, 50 samples (G2)
+     - SPREAD_SS
+   * - 0.9 x least step x (1 - 3 x spread)
+     - SIZED_SS
+   * - Extra SENSE time of the 66 mV cell, nominal
+     - 0.486 ns
+   * - Zero-slack margin at the locked code 3, nominal
+     - 0.187 ns
 
-3. Findings
+The table below gives the 50-sample figures of run G2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold
+     - ss_cold_bcs
+   * - Samples with a value
+     - COUNT_SS
+     - COUNT_BCS
+   * - First passing code, least to greatest
+     - FIRST_SS
+     - FIRST_BCS
+   * - Least step over codes 2 to 10, least sample (ns)
+     - LEAST_SS
+     - LEAST_BCS
+   * - Mean step over codes 2 to 10, spread (one sigma over mean)
+     - SPREAD_SS
+     - SPREAD_BCS
+   * - Nominal 66 mV cell's extra SENSE time (ns)
+     - 0.486
+     - 0.489
+   * - Samples whose least step is below that time
+     - SHORT_SS
+     - SHORT_BCS
+   * - Samples with a wrong bit at their own locked code
+     - WRONG_SS
+     - WRONG_BCS
+
+4. Findings
 ===========
 
-Codes 0 and 1 read wrong in every sample at every corner, and every sample
-reads every word right at the code it locks, so the guard step holds the
-sampled cells.
+FINDINGS
 
-At ss_cold the least step over the samples, 0.356 ns, is below the extra
-time of the 66 mV cell, 0.411 ns, which is 4.5 sigma of read current
-there. Against a cell of exactly 4 sigma at ss_cold (58 mV, 0.343 ns of
-extra SENSE time in a ``signoff sim`` run of the read-path bench at
-ss_cold with slow_shift = 0.058) the least step is 0.013 ns over. The step
-spreads by 8% (one sigma) because the delay line has a single copy of the
-read stack. At the other four corners the least step clears the 66 mV
-cell by 0.067 ns or more.
+5. Attempts
+===========
 
-4. After the column was drawn
-=============================
+Three designs of the delay line have been run against the guard.
 
-Run G predates the drawn column. The extracted read bitline is heavier
-than the schematic's estimate, so the delay unit was raised from 3.8 to
-4.6 um square (note "Guard step short on the drawn bitline"). The figures
-above no longer hold for the cells of this revision, and ``make
-guard-step`` has not been run on them. In single runs of the read-path
-bench on the extracted column, the least step at ss_cold is 0.592 ns and
-the 66 mV cell's extra time is 0.452 ns.
+.. list-table::
+   :header-rows: 1
 
-One run of the ten mismatch samples at ss_cold lost its parameters on the
-way to the deck, so each sample carried the 66 mV cell in word 8 on top of
-its mismatch. One sample of the ten read word 8 wrong at its locked code.
-Its delay line gave a least step of 0.499 ns, against 0.592 ns nominal,
-and word 8's SENSE rose 0.18 ns before SAE. The rows judge the mismatch
-samples without the 66 mV cell, and those read every word right.
+   * - Design
+     - Result
+   * - One copy of the read stack, 4.6 um unit, on the extracted column
+       (revision 341ff17)
+     - Step spread 7.2% at ss_cold (run G, on the 3.8 um unit before the
+       column was drawn). In ten samples at ss_cold carrying the 66 mV
+       cell, one read word 8 wrong at its locked code.
+   * - Three in series and three in parallel, 4.9 um unit (first cut of
+       this revision, not committed)
+     - Step spread 3.6% (run DL). Code 1 read right at sf_cold, so the
+       first passing code left its range of 2 to 9 (note "Code 1 passing
+       with a deep stack copy").
+   * - Two in series and three in parallel, 5.75 um unit (revision
+       e8848e1)
+     - RESULT_G

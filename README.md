@@ -17,8 +17,8 @@ calibrates the delay code after reset.
                    REN, WEN             fall sequence)                                  v
  CLK ------------> hilrow_sense_timing ---------------> 16 x hilrow_column -----------> DOUT[15:0]
                    fall sequence, phase control,        16 cells, precharge, read sense,
-                   hilrow_replica, hilrow_delay_line,   sense flip-flop, write driver
-                   SAE generator
+                   hilrow_replica, hilrow_delay_line    sense flip-flop, write driver
+                   (restored by RWLR), SAE generator
 ```
 
 One word is one row, so every write drives all 16 columns. CLK high is the
@@ -200,6 +200,25 @@ is 3 to 10. The step of the delay line is at least the extra read time of a
 cell with 4 sigma less read current. That step is the margin of the 224
 cells that calibration does not time, since it reads a 1, and so times the
 bitline, in only 32 cells of words 0 to 3.
+
+The delay line's node is charged whenever no read is in its high phase,
+because its charge device and the drivers of its stack copy take their
+gates from the replica wordline RWLR. A read at any code therefore starts
+from a full node, whatever came before it. The read-path bench reads at
+code 10 right after two writes, after ten idle cycles and right after a
+read at code 15, and its rows ask for no wrong bit and the node at 0.98
+VDD or more at each of those rising edges. A code whose delay ends after
+the fall of CLK never ends, since the restore starts there, so its SAE
+never rises and calibration counts it as failing. At ss_cold SAE rises
+9.25 ns after CLK at code 10 (run D3), and each code adds about 0.75 ns.
+
+The stack copy is three branches of two of the cell's own read stacks in
+series, so it follows the cell's read current at 1.5 times its value with
+six times the gate area, and its step spreads by 3.6% (one sigma) at
+ss_cold. Each unit is 5.75 um square, about 50 fF, sized so that 0.9 times
+the least step, less three sigma of its spread, clears the extra SENSE
+time of the 66 mV cell at ss_cold, and the step still clears it with the
+bcs capacitance (note "Guard-step sizing").
 
 The controller's own bench and reset test, which run it in Icarus around
 the core model, and their results are described in note "Calibration
