@@ -330,7 +330,12 @@ access from 1.532 ns to 1.306 ns (run FM).
 
 The shmoo below comes from the model. At every point of supply (0.8, 0.9,
 1.1 and 1.3 V) and temperature (-20, 27 and 85 C) of each process corner
-the read-path bench times the model (run S). The model locks at each end
+the read-path bench times the model (run S). Run S was made on revision
+45bce3b, with the delay line of a single stack copy that was restored only
+while REPL was low, and ``make shmoo`` has not been run on the restored
+and matched delay line of this revision. The shmoo and the drift rows
+that read its recorded parameters therefore describe the earlier delay
+line, and this stands in the pending list. The model locks at each end
 of the supply and temperature range, and then reads word 8, whose cells
 are all 4 sigma slow, at every other point of the same process corner.
 Each square shows the code that the model locks at that point, and its

@@ -36,9 +36,10 @@ corner and at ss_cold_bcs, with the sweep cut at code 10 and without the
 restore reads, beside the nominal run with the slow cell, and
 ``benches/guard_step_summary.tcl`` sums the run logs up. Run G2 is
 ``make guard-step`` on revision 2b22421, whose cells and benches are
-those of e8848e1, at ss_cold and at ss_cold_bcs only. The other four
-corners were not run in this revision, because the 306 runs take about
-730 CPU minutes and the machine was shared with the crossings. Run D3 is
+those of e8848e1, at ss_cold (50 samples, about 75 minutes beside other
+runs) and at ss_cold_bcs, where it was stopped after 16 samples to leave
+the machine to the crossings. The other four corners were not run in this
+revision, because the 306 runs take about 730 CPU minutes. Run D3 is
 ``signoff sim`` of the read-path bench without mismatch at every corner,
 at ss_cold_bcs and at the stretch point, and of the model bench at tt, on
 revision e8848e1. Run DL is a scratch deck of the delay line alone with
@@ -59,9 +60,9 @@ given below.
    * - Least step over codes 2 to 10, nominal
      - 0.673 ns
    * - Step spread, one sigma over the mean, 50 samples (G2)
-     - SPREAD_SS
+     - 3.24%
    * - 0.9 x least step x (1 - 3 x spread)
-     - SIZED_SS
+     - 0.547 ns
    * - Extra SENSE time of the 66 mV cell, nominal
      - 0.486 ns
    * - Zero-slack margin at the locked code 3, nominal
@@ -76,31 +77,53 @@ The table below gives the 50-sample figures of run G2.
      - ss_cold
      - ss_cold_bcs
    * - Samples with a value
-     - COUNT_SS
-     - COUNT_BCS
+     - 49 of 50
+     - 16 (run stopped)
    * - First passing code, least to greatest
-     - FIRST_SS
-     - FIRST_BCS
+     - 2 to 3
+     - 2 to 3
    * - Least step over codes 2 to 10, least sample (ns)
-     - LEAST_SS
-     - LEAST_BCS
+     - 0.614
+     - 0.515
    * - Mean step over codes 2 to 10, spread (one sigma over mean)
-     - SPREAD_SS
-     - SPREAD_BCS
+     - 3.24%
+     - 3.74%
    * - Nominal 66 mV cell's extra SENSE time (ns)
      - 0.486
      - 0.489
    * - Samples whose least step is below that time
-     - SHORT_SS
-     - SHORT_BCS
+     - 0
+     - 0
    * - Samples with a wrong bit at their own locked code
-     - WRONG_SS
-     - WRONG_BCS
+     - 0
+     - 1 (sample 4)
 
 4. Findings
 ===========
 
-FINDINGS
+At ss_cold the guard holds in every sample that ran. Every sample's least
+step clears the nominal 66 mV cell's extra time by 0.128 ns or more, the
+step spreads by 3.24%, within the budget of 4%, and every sample reads
+every word right at its own locked code. Sample 37 gave no value: its
+transient stopped on a tiny timestep 107 ns into the sweep, with the
+solver's trouble at the bench's clock node, as sample 18 did in run G.
+A lost sample counts as a failed check.
+
+At ss_cold_bcs every one of the 16 samples has a least step above the
+66 mV cell's nominal extra time (0.515 ns against 0.489 ns), and the step
+spreads by 3.74%. Sample 4 read word 8 wrong at its locked code 3. Its
+first passing code is 2, set by the cells of words 0 and 1, and SAE at
+code 3 rose 3.684 ns after CLK, 0.037 ns after the slow cell's flip-flop
+master crossed half supply, too little for the capture. The slow cell of
+that sample carries its own mismatch on top of the 66 mV, so the step,
+which clears a 4 sigma cell, does not clear every such cell when the
+first passing code lands just after the calibrated words are ready.
+
+The guard therefore stays in the pending list: the four corners tt,
+ff_hot, sf_cold and fs_hot and the other 34 samples at ss_cold_bcs have
+not been run, and one sample at ss_cold_bcs reads wrong. A larger unit
+cannot be taken alone, because it lets code 1 pass at sf_cold (note
+"Code 1 passing with a deep stack copy").
 
 5. Attempts
 ===========
@@ -124,4 +147,8 @@ Three designs of the delay line have been run against the guard.
        with a deep stack copy").
    * - Two in series and three in parallel, 5.75 um unit (revision
        e8848e1)
-     - RESULT_G
+     - Step spread 3.24% at ss_cold and 3.74% at ss_cold_bcs (run G2), and
+0.9 x least step x (1 - 3 x spread) is 0.547 ns against 0.486 ns at
+ss_cold. Every sample's least step clears the 66 mV cell at both. One of
+16 samples at ss_cold_bcs reads word 8 wrong at its locked code, and one
+of 50 at ss_cold was lost to a timestep stop.
