@@ -307,7 +307,7 @@ cores, one core a simulation).
 | `make fall-sequence` | runs the fall-sequence bench at ss_cold and ff_hot | 22 minutes beside other runs (run F3) | `build/fall_sequence/` |
 | `make input-path` | runs the input path bench at ss_cold, ff_hot and tt, whose hold and fall figures set the controller's output delays | 11.5 minutes on 2 cores, 17.4 CPU minutes (run IP2) | `build/input_path/` |
 | `make flow` | runs the controller through the stock OpenROAD flow from scratch, times it at the slow and fast corners, and prints its routing violations, slacks, area and cell count | 67 seconds on 2 threads, 1.3 CPU minutes (run CF1) | `build/flow/` |
-| `make guard-step` | runs the read-path bench with 50 mismatch samples, without the restore reads, at every corner and at ss_cold_bcs, printing the count of finished runs every minute, sums them up, and fails unless the guard holds (note "Guard-step sizing") | GUARD_TIME | `build/guard_step/summary.txt` |
+| `make guard-step` | runs the read-path bench with 50 mismatch samples, without the restore reads, at every corner and at ss_cold_bcs, printing the count of finished runs every minute, sums them up, and fails unless the guard holds (note "Guard-step sizing") | about 75 minutes for the 51 runs at ss_cold on 4 jobs beside other runs (run G2); the whole target, 306 runs, is about 730 CPU minutes at that rate and was not run whole in this revision | `build/guard_step/summary.txt` |
 | `make crossings` | runs the butterfly, write-margin, read-path and fall-sequence benches at the corner crossings of `benches/crossings.toml`, and the macro bench at its seven vertices of the range, printing each macro run's last cycle every minute (note "Corner crossings") | CROSS_TIME | `build/crossings/spec/table.md` |
 | `make layout` | runs `layout/hilrow_column.tcl` in Magic, which draws the column and writes its GDS and .mag | 1.1 seconds | `build/layout/hilrow_column.gds`, `.mag` |
 | `make drc` | runs Magic's full rules (`drc(full)`) on the flattened column, prints the errors of each rule and their total, and fails on any error | 1.5 seconds | `build/drc/magic_drc.txt` |
