@@ -148,4 +148,83 @@ read access, which the read-path bench times in CI. Before the starting
 states were set, the bench stopped on a tiny timestep at ss, 0.9 V, 85 C
 (note "Cells resolved together at the operating point").
 
-MACRO_TABLE
+The table below gives the macro bench's figures at each vertex (run C2,
+on revision e8848e1). The three fast vertices ran as a separate
+``signoff sim`` of the same configuration beside the four slow ones, so
+that all seven ran side by side.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Vertex
+     - Pattern errors
+     - Cycles to lock
+     - cal_fail
+     - Locked code
+     - Read access
+     - Power
+     - Transient iterations
+   * - ss, 0.9 V, 85 C
+     - 0
+     - 18
+     - 0
+     - 3
+     - 4.676 ns
+     - 87.1 uW
+     - 60,649
+   * - ss, 1.3 V, -20 C
+     - 0
+     - 18
+     - 0
+     - 3
+     - 1.576 ns
+     - 186.7 uW
+     - 67,346
+   * - ss, 1.3 V, 85 C
+     - 0
+     - 18
+     - 0
+     - 3
+     - 1.724 ns
+     - 190.3 uW
+     - 67,729
+   * - ss, 1.2 V, 85 C
+     - 0
+     - 18
+     - 0
+     - 3
+     - 2.056 ns
+     - 160.0 uW
+     - 65,243
+   * - ff, 0.9 V, -20 C
+     - 0
+     - 18
+     - 0
+     - 3
+     - 2.542 ns
+     - 89.6 uW
+     - 58,618
+   * - ff, 0.9 V, 85 C
+     - 0
+     - 18
+     - 0
+     - 3
+     - 2.428 ns
+     - 92.2 uW
+     - 58,381
+   * - ff, 1.3 V, -20 C
+     - 0
+     - 18
+     - 0
+     - 3
+     - 1.048 ns
+     - 195.0 uW
+     - 65,945
+
+Every vertex calibrates in 18 cycles without the fail flag, locks code 3
+and reads the pattern with no error. At ss, 1.2 V, 85 C the macro's read
+access of 2.056 ns agrees with the read-path bench's 2.054 ns there (run
+D3), which is the figure that CI holds to the stretch row. Each run ends
+with ngspice's note "Too many iterations without convergence" after the
+driver's done flag has stopped the transient, as the March C- runs do
+(note "March C- test"), and its figures are printed before it.

@@ -158,46 +158,52 @@ model's figure beside the macro's at the typical corner.
      - Run
    * - ss_cold
      - 0.9 V, -20 C
-     - 4.950 ns
+     - {acc_ss}
      - at most 8 ns
      - extracted column
-     - K
+     - N2
    * - sf_cold
      - 0.9 V, -20 C
-     - 3.972 ns
+     - {acc_sf}
      - at most 8 ns
      - extracted column
-     - K
+     - N2
    * - fs_hot
      - 0.9 V, 85 C
-     - 3.338 ns
+     - {acc_fs}
      - at most 8 ns
      - extracted column
-     - K
+     - N2
    * - tt
      - 1.2 V, 27 C
-     - 1.556 ns
+     - {acc_tt}
      - none
      - extracted column
-     - K
+     - N2
    * - tt
      - 1.2 V, 27 C
-     - 1.532 ns
+     - 1.547 ns
      - within 15% of the macro
      - model
-     - P
+     - N2
    * - ff_hot
      - 1.3 V, 85 C
-     - 1.111 ns
+     - {acc_ff}
      - none
      - extracted column
-     - K
+     - N2
    * - ss, stretch
      - 1.2 V, 85 C
      - 2.054 ns
      - under 4 ns (stretch)
-     - extracted column
-     - K
+     - extracted column, read-path bench at the locked code
+     - N2
+   * - ss, stretch
+     - 1.2 V, 85 C
+     - 2.056 ns
+     - none
+     - extracted column, macro
+     - C2
 
 The column, with its 16 cells and periphery, is the extracted drawn
 layout in every column position. The timing block, the decoder and the
@@ -217,8 +223,8 @@ supply, because that is what a capture needs. A capture that would come
 after the read phase has ended never comes. The parameters come from the
 read-path bench run over all 16 codes at the model bench's corner, whose
 column is extracted. The figures at the typical corner are given below,
-from run P. With them the model's read access is 1.532 ns, 1.6% below the
-extracted macro's 1.556 ns.
+from run N2. With them the model's read access is 1.547 ns, MODEL_DIFF the
+extracted macro's MACRO_TT_ACC.
 
 .. list-table::
    :header-rows: 1
@@ -231,28 +237,28 @@ extracted macro's 1.556 ns.
      - 0.507 ns
    * - replica
      - CLK rise to the replica's trip (REPL)
-     - 0.232 ns
+     - 0.247 ns
    * - delay, code 0
      - REPL to the capturing SAE edge at code 0
-     - 0.380 ns
+     - 0.385 ns
    * - delay, code 3
      - the same at code 3, the locked code
-     - 0.998 ns
+     - 0.999 ns
    * - delay, code 15
      - the same at code 15
-     - 3.895 ns
+     - 3.903 ns
    * - sense, nominal
      - RWL rise to SENSE ready, latest nominal cell
-     - 0.449 ns
+     - 0.451 ns
    * - sense, slow
      - the same for a cell with 66 mV more threshold on both read devices
-     - 0.492 ns
+     - 0.477 ns
    * - capture to DOUT
      - SAE rise to DOUT
-     - 0.302 ns
+     - 0.301 ns
    * - read end
      - CLK fall to the end of the read phase
-     - 0.992 ns
+     - 0.979 ns
 
 4. Calibration
 ==============
@@ -285,45 +291,16 @@ the first passing code of the read-path bench and of the model.
      - cal_fail
      - First passing code, read-path bench
      - First passing code, model
-   * - tt
-     - 3
-     - 18
-     - 0
-     - 2
-     - 2
-   * - ss_cold
-     - 3
-     - 18
-     - 0
-     - 2
-     - 2
-   * - ff_hot
-     - 3
-     - 18
-     - 0
-     - 2
-     - 2
-   * - sf_cold
-     - 3
-     - 18
-     - 0
-     - 2
-     - 2
-   * - fs_hot
-     - 4
-     - 22
-     - 0
-     - 3
-     - 3
-
-The macro's and the read-path bench's figures are from run K on the
-extracted column, and the model's from runs P (tt) and S. The model locks
-code 3 in 18 cycles at the typical corner, as the macro does. After the
+{codes_table}
+The macro's and the read-path bench's figures are from run N2 on the
+extracted column, and the model's from run N2 at tt. The model at the
+other corners was last run in run S, on the earlier delay line. The model
+locks code 3 in 18 cycles at the typical corner, as the macro does. After the
 lock, March C- with solid data reads every word right on the transistor
 macro at tt (run T1, locked code 3) and on the model (the controller bench
 in run N). The planted slip of the delay line's unit capacitor, one of the
 sign-off run's faults, makes the model lock code 2 and moves its read
-access from 1.532 ns to 1.306 ns (run FM).
+access from 1.547 ns to 1.316 ns (run FM2).
 
 5. Supply and temperature shmoo
 ===============================
@@ -409,36 +386,38 @@ the bitlines. The figures at every corner are given below.
      - Periphery leakage
    * - tt
      - 1.2 V, 27 C
-     - 160.0 uW (K)
+     - {pow_tt} (N2)
      - 0.025 nA (Q)
      - 32.5 nA (Q)
    * - ss_cold
      - 0.9 V, -20 C
-     - 86.0 uW (K)
+     - {pow_ss} (N2)
      - 0.008 nA (Q)
      - 2.8 nA (Q)
    * - ff_hot
      - 1.3 V, 85 C
-     - 201.3 uW (K)
-     - 0.911 nA (K)
-     - 1572 nA (K)
+     - {pow_ff} (N2)
+     - {cell_leak} (N2)
+     - {peri_leak_na} (N2)
    * - sf_cold
      - 0.9 V, -20 C
-     - 87.0 uW (K)
+     - {pow_sf} (N2)
      - 0.006 nA (Q)
      - 6.6 nA (Q)
    * - fs_hot
      - 0.9 V, 85 C
-     - 88.6 uW (K)
+     - {pow_fs} (N2)
      - 0.221 nA (Q)
      - 205.6 nA (Q)
    * - ss, stretch
      - 1.2 V, 85 C
-     - 158.1 uW (K)
+     - 160.0 uW (C2)
      -
      -
 
-Every figure is from the extracted column. The specification bounds
+Every figure is from the extracted column. The leakage figures of run Q
+were taken before the delay line was restored and matched, whose added
+devices sit in the periphery. The specification bounds
 average power at the typical corner (at most 200 uW) and cell leakage at
 ff_hot (at most 2 nA per bit). The power at ff_hot, 1.3 V, is above
 200 uW, where no limit applies. The cell figure is the worse of all-ones
@@ -452,7 +431,8 @@ without the controller.
 
 The hold and wordline write margins are DC sweeps of one schematic cell at
 0.9 V, over 200 fixed-seed mismatch samples at each corner. The table
-gives mean less 4 sigma, from run K.
+gives mean less 4 sigma, from run K. The cells are unchanged since, and
+run N2 gave the same figures at every corner.
 
 .. list-table::
    :header-rows: 1

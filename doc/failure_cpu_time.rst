@@ -58,3 +58,13 @@ CI over 200 CPU minutes
   and the row ci_cpu_minutes stands in the pending list. The macro runs
   are the lever that is left, and their solver settings were already
   tried above.
+
+The stretch row leaves the macro bench
+  The stretch row of read access at 1.2 V, 85 C on slow devices is timed
+  by the read-path bench at the locked code, so CI runs five macro runs
+  instead of six. The restore reads are reads inside the existing
+  read-path runs, and the ten mismatch samples leave them out. The
+  starting states of the cells cost each macro run about a minute and a
+  half more at its operating point (note "Cells resolved together at the
+  operating point"). Run N2 on revision bf88dff printed CI_CPU CPU minutes
+  in CI_WALL minutes. CPU_VERDICT

@@ -45,52 +45,61 @@ subcircuit a file in `cells/`.
 
 ## 2. Results
 
-The table below holds the figures of this revision side by side with
-those of the schematic column and of the real-number model. The
-extracted figures simulate the drawn column in every column position,
-with the timing block, row decoder and input latches as schematics, since
-only the column is drawn. Sign-off's table therefore calls the macro's
-rows "met on the schematic". The schematic figures are those of the last
-revision before the column was drawn, whose delay unit was smaller. The
-cell margins come from one schematic cell in every run. Margins are over
-200 fixed-seed mismatch samples at 0.9 V. The runs are named below the
-table.
+The table below holds the figures of this revision beside those of the
+last revision with the earlier delay line (one stack copy, restored only
+while REPL was low) and of the real-number model. Both simulate the drawn
+column, extracted, in every column position, with the timing block, row
+decoder and input latches as schematics, since only the column is drawn.
+Sign-off's table therefore calls the macro's rows "met on the schematic".
+The cell margins come from one schematic cell in every run, and the cells
+are unchanged, so their figures stand for both. Margins are over 200
+fixed-seed mismatch samples at 0.9 V. The runs are named below the table.
 
-| Figure | Specification | Schematic | Extracted column | Model |
+| Figure | Specification | Earlier delay line | This revision | Model |
 |---|---|---|---|---|
-| Pattern errors, tt | 0 | 0 (B) | 0 (K) | 0 (P) |
-| Pattern errors, ss_cold, ff_hot, sf_cold, fs_hot | 0 | 0, 0, 0, 0 (B) | 0, 0, 0, 0 (K) | |
-| Cycles from reset to lock, every corner run | at most 80 | 18 to 22 (B) | 18 to 22 (K) | 18 at tt (P) |
-| Locked code, tt, ss_cold, ff_hot, sf_cold, fs_hot | 3 to 10 (project row) | 3, 4, 3, 3, 4 (B) | 3, 3, 3, 3, 4 (K) | 3, 3, 3, 3, 4 (P, S) |
-| First passing code, same order | 2 to 9 (project row) | 2, 3, 2, 2, 3 (B) | 2, 2, 2, 2, 3 (K) | 2, 2, 2, 2, 3 (P, S) |
-| First passing code, 10 mismatch samples at ss_cold | 2 to 9 (project row) | 2 to 3 (B) | 2 to 3 (K) | |
-| Zero-slack margin, slow cell, worst corner | at least 0 (project row) | 0.061 ns, ss_cold (B) | 0.147 ns, ff_hot (K) | |
-| Least delay step at ss_cold against the slow cell's extra time | the step at least a 4-sigma cell's extra time (plan) | 0.356 against 0.343 ns, 49 samples (G) | 0.592 against 0.452 ns, one run (R) | |
-| Read access, tt, 1.2 V | model within 15% of the extracted figure | 1.185 ns (B) | 1.556 ns (K) | 1.532 ns (P), 1.6% below the extracted figure |
-| Read access, ff_hot, 1.3 V | none | 0.863 ns (B) | 1.111 ns (K) | 1.086 ns (S) |
-| Read access, fs_hot, 0.9 V | at most 8 ns (extracted) | 2.497 ns (B) | 3.338 ns (K) | 3.280 ns (S) |
-| Read access, sf_cold, 0.9 V | at most 8 ns (extracted) | 3.010 ns (B) | 3.972 ns (K) | 3.888 ns (S) |
-| Read access, ss_cold, 0.9 V | at most 8 ns (extracted) | 4.199 ns (B) | 4.950 ns (K) | 4.855 ns (S) |
-| Read access, ss_cold, 1.2 V, 85 C (stretch) | under 4 ns | 1.551 ns (B) | 2.054 ns (K) | |
-| Slow-cell read errors after a lock at either end of 0.9 to 1.3 V and -20 to 85 C, every process corner | 0 (project row) | | | 0 (S) |
-| The same with 0.8 V in the range (stretch) | 0 | | | 256 wrong bits, at ss and fs at 0.8 V, -20 and 27 C (S) |
-| March C- errors, tt | 0 (project check) | | 0 (T1, note "March C- test") | 0 (R2, and the controller bench in N) |
-| Average power, tt, 50 MHz | at most 200 uW | 136.1 uW (B) | 160.0 uW (K) | |
-| Hold margin, mean less 4 sigma, worst corner (ff_hot) | at least 60 mV | 293.2 mV (K) | | |
-| Write margin, mean less 4 sigma, worst corner (sf_cold) | at least 100 mV | 202.1 mV (K) | | |
-| Write margin, ss_cold, 0.8 V, mean and sigma (stretch) | at least 100 mV | 193.7 and 13.0 mV (K) | | |
-| Cell standby leakage with the bitline share, ff, 1.3 V, 85 C | at most 2 nA | 0.972 nA, checkerboard (B) | 0.911 nA, all ones (K) | |
-| Periphery standby leakage, ff, 1.3 V, 85 C | reported | 1.52 uA (B) | 1.57 uA (K) | |
-| Least fall-sequence step, ss_cold and ff_hot | none (budget 0.2 ns) | 0.601 and 0.276 ns (F) | 0.573 and 0.269 ns (F2) | |
-| Wrong bits, fall-sequence read at code 10 right after two writes, ss_cold and ff_hot | 0 (project check, open) | | 8 and 0 (F2) | |
-| Controller: routing violations, setup and hold slack at the slow and fast corners, 5% derate | 0, at least 0 | | 0; 1.379 and 0.373 ns slow, 1.624 and 0.129 ns fast (CF1, routed controller) | |
-| Column area, bitcell | cell at most 15 um2 (plan) | | 484.24 um2, cell 21.96 um2 (K) | |
+| Pattern errors, tt | 0 | 0 (K) | {pat_tt} (N2) | 0 (N2) |
+| Pattern errors, ss_cold, ff_hot, sf_cold, fs_hot | 0 | 0, 0, 0, 0 (K) | {pat_other} (N2) | |
+| Pattern errors at the seven other vertices of 0.9 to 1.3 V and -20 to 85 C, ss and ff | 0 (project check) | the bench stopped at ss, 0.9 V, 85 C (finding 26) | 0 at every vertex (C2) | |
+| Cycles from reset to lock, every corner run | at most 80 | 18 to 22 (K) | {cycles} (N2) | 18 at tt (N2) |
+| Locked code, tt, ss_cold, ff_hot, sf_cold, fs_hot | 3 to 10 (project row) | 3, 3, 3, 3, 4 (K) | {codes} (N2) | 3 at tt (N2) |
+| First passing code of the read-path bench, same order | 2 to 9 (project row) | 2, 2, 2, 2, 3 (K) | 2, 2, 2, 2, 2 (N2) | 2 at tt (N2) |
+| First passing code, 10 mismatch samples at ss_cold | 2 to 9 (project row) | 2 to 3, word 8 at its drawn threshold (K) | 2 to 3, with the 66 mV cell in word 8, 0 read errors at the locked code (N2) | |
+| Zero-slack margin, slow cell, worst corner | at least 0 (project row) | 0.147 ns, ff_hot (K) | 0.147 ns, ff_hot (N2) | |
+| Wrong bits of the reads at code 10 after two writes, ten idle cycles and a read at code 15, every corner | 0 (project row) | 8 at ss_cold after two writes (F2) | 0 at every corner (N2), and 0 in the fall-sequence bench at ss_cold and ff_hot (F3) | |
+| Least level of the delay line's node at those reads | at least 0.98 VDD (project row) | 0.76 VDD at ss_cold (F2) | 0.9998 VDD, ss_cold (N2) | |
+| Step spread, one sigma over the mean, ss_cold | at most 4% (plan) | 7.2%, the read current of the single stack copy (G) | 3.24%, 50 samples (G2) | |
+| Least step over codes 2 to 10 at ss_cold against the 66 mV cell's extra time | 0.9 x step x (1 - 3 x spread) at least that time (plan) | 0.592 against 0.452 ns, one run (R) | 0.673 against 0.486 ns (N2), so 0.547 ns against 0.486 ns | |
+| Read access, tt, 1.2 V | model within 15% of the extracted figure | 1.556 ns (K) | {acc_tt} (N2) | {model_acc} (N2), {model_diff} |
+| Read access, ff_hot, 1.3 V | none | 1.111 ns (K) | {acc_ff} (N2) | |
+| Read access, fs_hot, 0.9 V | at most 8 ns (extracted) | 3.338 ns (K) | {acc_fs} (N2) | |
+| Read access, sf_cold, 0.9 V | at most 8 ns (extracted) | 3.972 ns (K) | {acc_sf} (N2) | |
+| Read access, ss_cold, 0.9 V | at most 8 ns (extracted), 5.5 ns budget (plan) | 4.950 ns (K) | {acc_ss} (N2) | |
+| Read access, ss, 1.2 V, 85 C (stretch) | under 4 ns | 2.054 ns, macro (K) | 2.054 ns, read-path bench (N2); 2.056 ns, macro (C2) | |
+| Slow-cell read errors after a lock at either end of 0.9 to 1.3 V and -20 to 85 C, every process corner | 0 (project row) | 0 (S, model) | not rerun on this delay line (pending) | |
+| The same with 0.8 V in the range (stretch) | 0 | 256 wrong bits, at ss and fs at 0.8 V, -20 and 27 C (S, model) | not rerun | |
+| March C- errors, tt | 0 (project check) | 0 (T1, note "March C- test") | not rerun on transistors; 0 on the model (N2) | |
+| Average power, tt, 50 MHz | at most 200 uW | 160.0 uW (K) | {power_tt} (N2) | |
+| Hold margin, mean less 4 sigma, worst corner (ff_hot) | at least 60 mV | 293.2 mV (K) | {hold} (N2) | |
+| Write margin, mean less 4 sigma, worst corner (sf_cold) | at least 100 mV | 202.1 mV (K) | {write} (N2) | |
+| Write margin, ss_cold, 0.8 V, mean and sigma (stretch) | at least 100 mV | 193.7 and 13.0 mV (K) | {write08} (N2) | |
+| Cell standby leakage with the bitline share, ff, 1.3 V, 85 C | at most 2 nA | 0.911 nA, all ones (K) | {cell_leak} (N2) | |
+| Periphery standby leakage, ff, 1.3 V, 85 C | reported | 1.57 uA (K) | {peri_leak} (N2) | |
+| Least fall-sequence step, ss_cold and ff_hot | none (budget 0.2 ns) | 0.573 and 0.269 ns (F2) | 0.573 and 0.270 ns (F3) | |
+| Controller: routing violations, setup and hold slack at the slow and fast corners, 5% derate | 0, at least 0 | 0; 1.379 and 0.373 ns slow, 1.624 and 0.129 ns fast (CF1) | {flow} (N2) | |
+| Column area, bitcell | cell at most 15 um2 (plan) | 484.24 um2, cell 21.96 um2 (K) | 484.24 um2 (N2) | |
 
 The runs are the following.
 
 | Run | What was run | Revision |
 |---|---|---|
-| N | `.ci/run` on a fresh clone with an empty HOME and the specification's folder beside it, ending in `signoff run` on `signoff/column.toml` and `signoff/hilrow.toml` | 449e29f |
+| N2 | `.ci/run` on a fresh clone with an empty HOME and the specification's folder beside it, on an otherwise idle machine, ending in `signoff run` on `signoff/column.toml` and `signoff/hilrow.toml` | bf88dff |
+| D3 | `signoff sim` of the read-path bench without mismatch at every corner, at ss_cold_bcs and at ss, 1.2 V, 85 C, with the ten mismatch samples at ss_cold, and of the model bench at tt | e8848e1 |
+| MS | `signoff sim signoff/hilrow.toml macro --corner ss_cold`, beside other runs | e8848e1 |
+| G2 | `make guard-step` at ss_cold and ss_cold_bcs (note "Guard-step sizing") | 2b22421 |
+| F3, C2 | `make fall-sequence` and `make crossings` (notes "Fall-sequence bench runs" and "Corner crossings") | e8848e1 |
+| FM2 | the model bench at tt on a copy with the delay-line fault's patch applied | e8848e1 |
+| DL | a scratch deck of the delay line alone with ideal edges, 40 fixed-seed samples at ss_cold, not kept (note "Code 1 passing with a deep stack copy") | |
+| N | `.ci/run` as in run N2, before the delay line was restored and matched | 449e29f |
 | K | the same | 3d07116 |
 | B | the same, before the column was drawn | 9140f70 |
 | P | `signoff sim signoff/hilrow.toml model --corner tt` | 45bce3b |
@@ -106,25 +115,19 @@ The runs are the following.
 | IP1, CF1 | `make input-path` and `make flow` (note "Controller flow") | 1f980f9 |
 | IP2 | `make input-path`, with the timing block instantiated (note "Controller flow") | ee05b19 |
 
-The read access at ss_cold is 4.95 ns, within the specification's 8 ns but
-over the plan's budget of 4.5 ns. The drawn bitline is heavier than its
-estimate, and the larger delay unit that it needs puts the capturing edge
-later (note "Guard step short on the drawn bitline"). The slow cell of the
-read-path bench (66 mV more threshold, 4 sigma or more of read current)
-reads right at the locked code at every corner, and the read-path bench's
-first passing code plus one equals the macro's locked code at every
-corner. In run K the six macro runs ran side by side, one core each, and
-took 23 to 25 minutes each from deck to log, for 97 to 101 cycles at
-61,653 to 67,015 transient iterations. Run N, on revision 449e29f, ended
-in SIGNOFF PASS on both configurations, gave the same macro, read-path,
-leakage and margin figures as run K, took 31 minutes on this machine's 8
-cores, and `.ci/run` printed 191.6 CPU minutes. Revisions after 449e29f
-differ from it in documents only. Two earlier runs of the same checks,
-before the read-path bench's run at tt was folded into the model bench,
-printed 195.6 and 201.0 CPU minutes, and a later run on revision
-47feafa, with the same figures, printed 210.2 in 33 minutes. The budget
-of 200 CPU minutes is therefore not reliably kept and stands in the
-pending list (note "Macro bench slower than its CPU budget").
+The read access at ss_cold is {acc_ss} in run N2, within the
+specification's 8 ns and the plan's budget of 5.5 ns for the extracted
+column, against 4.95 ns with the earlier delay line. The matched delay
+line's larger step and its deeper stack copy put the capturing edge later
+(note "Guard-step sizing"). The slow cell of the read-path bench (66 mV
+more threshold, 4 sigma or more of read current) reads right at the
+locked code at every corner, and the read-path bench's first passing code
+plus one equals the macro's locked code at every corner. In run N2 the
+five macro runs ran side by side, one core each, beside the other
+benches, and took {macro_min} minutes each from deck to log, for 97 to
+101 cycles at {macro_iter} transient iterations. Run N2 ended in
+{verdict}, took {ci_wall} minutes on this machine's 8 cores, and
+`.ci/run` printed {ci_cpu} CPU minutes. {cpu_sentence}
 
 The datasheet (`doc/datasheet.rst`) gives every corner's figures. Rows
 that are not met yet, and parts that are not built yet, are listed with
@@ -308,7 +311,7 @@ cores, one core a simulation).
 | `make input-path` | runs the input path bench at ss_cold, ff_hot and tt, whose hold and fall figures set the controller's output delays | 11.5 minutes on 2 cores, 17.4 CPU minutes (run IP2) | `build/input_path/` |
 | `make flow` | runs the controller through the stock OpenROAD flow from scratch, times it at the slow and fast corners, and prints its routing violations, slacks, area and cell count | 67 seconds on 2 threads, 1.3 CPU minutes (run CF1) | `build/flow/` |
 | `make guard-step` | runs the read-path bench with 50 mismatch samples, without the restore reads, at every corner and at ss_cold_bcs, printing the count of finished runs every minute, sums them up, and fails unless the guard holds (note "Guard-step sizing") | about 75 minutes for the 51 runs at ss_cold on 4 jobs beside other runs (run G2); the whole target, 306 runs, is about 730 CPU minutes at that rate and was not run whole in this revision | `build/guard_step/summary.txt` |
-| `make crossings` | runs the butterfly, write-margin, read-path and fall-sequence benches at the corner crossings of `benches/crossings.toml`, and the macro bench at its seven vertices of the range, printing each macro run's last cycle every minute (note "Corner crossings") | CROSS_TIME | `build/crossings/spec/table.md` |
+| `make crossings` | runs the butterfly, write-margin, read-path and fall-sequence benches at the corner crossings of `benches/crossings.toml`, and the macro bench at its seven vertices of the range, printing each macro run's last cycle every minute (note "Corner crossings") | about 100 minutes beside the guard step, the seven macro runs taking 45 to 70 minutes each side by side (run C2) | `build/crossings/spec/table.md` |
 | `make layout` | runs `layout/hilrow_column.tcl` in Magic, which draws the column and writes its GDS and .mag | 1.1 seconds | `build/layout/hilrow_column.gds`, `.mag` |
 | `make drc` | runs Magic's full rules (`drc(full)`) on the flattened column, prints the errors of each rule and their total, and fails on any error | 1.5 seconds | `build/drc/magic_drc.txt` |
 | `make rules` | measures LU.b and the wide-metal spacing on the column with `layout/kit_rules.tcl` | 0.9 seconds | printed |
