@@ -16,7 +16,8 @@ its own read stacks discharge it, and a 4-bit delay line that adds 0 to 15
 steps. The delay line is itself a small bitline discharged by a copy of the
 cell's read stack, so its step follows the cell's read current over supply
 and temperature. The copy is three branches of two of the cell's own
-stacks in series, which matches the step to 3.6% (one sigma), and the
+stacks in series, which matches the step to 3.24% (one sigma, run G2),
+and the
 delay line's node is charged from the replica wordline whenever no read is
 in its high phase, so every read starts from a full node. After reset the controller finds the shortest code at
 which four known words read back, adds one guard step and locks.
@@ -161,43 +162,43 @@ model's figure beside the macro's at the typical corner.
      - {acc_ss}
      - at most 8 ns
      - extracted column
-     - N2
+     - N3
    * - sf_cold
      - 0.9 V, -20 C
      - {acc_sf}
      - at most 8 ns
      - extracted column
-     - N2
+     - N3
    * - fs_hot
      - 0.9 V, 85 C
      - {acc_fs}
      - at most 8 ns
      - extracted column
-     - N2
+     - N3
    * - tt
      - 1.2 V, 27 C
      - {acc_tt}
      - none
      - extracted column
-     - N2
+     - N3
    * - tt
      - 1.2 V, 27 C
      - 1.547 ns
      - within 15% of the macro
      - model
-     - N2
+     - N3
    * - ff_hot
      - 1.3 V, 85 C
      - {acc_ff}
      - none
      - extracted column
-     - N2
+     - N3
    * - ss, stretch
      - 1.2 V, 85 C
      - 2.054 ns
      - under 4 ns (stretch)
      - extracted column, read-path bench at the locked code
-     - N2
+     - N3
    * - ss, stretch
      - 1.2 V, 85 C
      - 2.056 ns
@@ -223,7 +224,7 @@ supply, because that is what a capture needs. A capture that would come
 after the read phase has ended never comes. The parameters come from the
 read-path bench run over all 16 codes at the model bench's corner, whose
 column is extracted. The figures at the typical corner are given below,
-from run N2. With them the model's read access is 1.547 ns, MODEL_DIFF the
+from run N3. With them the model's read access is 1.547 ns, MODEL_DIFF the
 extracted macro's MACRO_TT_ACC.
 
 .. list-table::
@@ -292,15 +293,16 @@ the first passing code of the read-path bench and of the model.
      - First passing code, read-path bench
      - First passing code, model
 {codes_table}
-The macro's and the read-path bench's figures are from run N2 on the
-extracted column, and the model's from run N2 at tt. The model at the
+The macro's and the read-path bench's figures are from run N3 on the
+extracted column, and the model's from run N3 at tt. The model at the
 other corners was last run in run S, on the earlier delay line. The model
 locks code 3 in 18 cycles at the typical corner, as the macro does. After the
 lock, March C- with solid data reads every word right on the transistor
 macro at tt (run T1, locked code 3) and on the model (the controller bench
 in run N). The planted slip of the delay line's unit capacitor, one of the
 sign-off run's faults, makes the model lock code 2 and moves its read
-access from 1.547 ns to 1.316 ns (run FM2).
+access from 1.547 ns (run D3) to 1.316 ns (run FM2), both on revision
+e8848e1.
 
 5. Supply and temperature shmoo
 ===============================
@@ -386,27 +388,27 @@ the bitlines. The figures at every corner are given below.
      - Periphery leakage
    * - tt
      - 1.2 V, 27 C
-     - {pow_tt} (N2)
+     - {pow_tt} (N3)
      - 0.025 nA (Q)
      - 32.5 nA (Q)
    * - ss_cold
      - 0.9 V, -20 C
-     - {pow_ss} (N2)
+     - {pow_ss} (N3)
      - 0.008 nA (Q)
      - 2.8 nA (Q)
    * - ff_hot
      - 1.3 V, 85 C
-     - {pow_ff} (N2)
-     - {cell_leak} (N2)
-     - {peri_leak_na} (N2)
+     - {pow_ff} (N3)
+     - {cell_leak} (N3)
+     - {peri_leak_na} (N3)
    * - sf_cold
      - 0.9 V, -20 C
-     - {pow_sf} (N2)
+     - {pow_sf} (N3)
      - 0.006 nA (Q)
      - 6.6 nA (Q)
    * - fs_hot
      - 0.9 V, 85 C
-     - {pow_fs} (N2)
+     - {pow_fs} (N3)
      - 0.221 nA (Q)
      - 205.6 nA (Q)
    * - ss, stretch
@@ -432,7 +434,7 @@ without the controller.
 The hold and wordline write margins are DC sweeps of one schematic cell at
 0.9 V, over 200 fixed-seed mismatch samples at each corner. The table
 gives mean less 4 sigma, from run K. The cells are unchanged since, and
-run N2 gave the same figures at every corner.
+run N3 gave the same figures at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -505,6 +507,24 @@ Every figure above names one of the runs below.
 
    * - Run
      - What was run
+   * - N3
+     - ``.ci/run`` on a fresh clone of revision 04adf30, on an otherwise
+       idle machine, which ends in ``signoff run`` on both configurations
+   * - N2
+     - the same on revision bf88dff, stopped once its macro run at sf_cold
+       had stopped on a tiny timestep (note "Floating stack nodes stop the
+       macro")
+   * - D3
+     - ``signoff sim`` of the read-path bench at every corner, at
+       ss_cold_bcs and at ss, 1.2 V, 85 C, and of the model bench at tt,
+       on revision e8848e1, before the stack nodes were clamped
+   * - G2, F3, C2
+     - ``make guard-step`` (ss_cold and ss_cold_bcs only), ``make
+       fall-sequence`` and ``make crossings`` on the cells of revision
+       e8848e1
+   * - FM2
+     - the model bench at tt on a copy of revision e8848e1 with the
+       delay-line fault's patch applied
    * - K
      - ``.ci/run`` on a fresh clone of revision 3d07116, which ends in
        ``signoff run`` on both configurations
