@@ -40,24 +40,6 @@ XND2B D2   RWLR VSS  VSS sg13_lv_nmos w=0.40u l=0.13u ng=1
 XND3A S0   RWLR D3   VSS sg13_lv_nmos w=0.40u l=0.13u ng=1
 XND3B D3   RWLR VSS  VSS sg13_lv_nmos w=0.40u l=0.13u ng=1
 
-* stack node clamps
-* The nodes inside the stack copy float whenever their devices are off,
-* and the fall of IN or RWLR coupled them below ground in one step, which
-* stopped the macro bench at sf_cold on a tiny timestep. Each is held at
-* VSS while its gate signal is low, so every read also starts with the
-* stack discharged.
-XPIB INB  IN   VDD  VDD sg13_lv_pmos w=0.30u l=0.13u ng=1
-XNIB INB  IN   VSS  VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XPRB RWLRB RWLR VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1
-XNRB RWLRB RWLR VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XKA1 A1   INB  VSS  VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XKA2 A2   INB  VSS  VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XKA3 A3   INB  VSS  VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XKS0 S0   INB  VSS  VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XKD1 D1   RWLRB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XKD2 D2   RWLRB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XKD3 D3   RWLRB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-
 * step capacitors, 50 fF a unit
 * MIM, so a step does not move with the swing of X. The least step, less
 * 3 sigma of its spread and a tenth, must exceed the extra SENSE time of

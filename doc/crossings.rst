@@ -46,8 +46,7 @@ are in ``benches/crossings.toml``, which CI does not run.
 ===========================
 
 The figures below are from ``make crossings`` on revision e8848e1 (run
-C2), before the stack copy's inner nodes were clamped (note "Floating
-stack nodes stop the macro"), with the extracted column, the restored and matched delay line, and
+C2), with the extracted column, the restored and matched delay line, and
 every cell, latch and flip-flop of the fall-sequence bench starting from
 its fixed-seed random state. The benches ran side by side with other runs,
 so their times are not given. The figures of run C, on revision 9140f70

@@ -159,46 +159,46 @@ model's figure beside the macro's at the typical corner.
      - Run
    * - ss_cold
      - 0.9 V, -20 C
-     - {acc_ss}
+     - 5.098 ns
      - at most 8 ns
      - extracted column
-     - N3
+     - MS
    * - sf_cold
      - 0.9 V, -20 C
-     - {acc_sf}
+     - the run stops on a tiny timestep
      - at most 8 ns
      - extracted column
-     - N3
+     - N2
    * - fs_hot
      - 0.9 V, 85 C
-     - {acc_fs}
+     - not run to its end
      - at most 8 ns
      - extracted column
-     - N3
+     - N2
    * - tt
      - 1.2 V, 27 C
-     - {acc_tt}
+     - not run to its end
      - none
      - extracted column
-     - N3
+     - N2
    * - tt
      - 1.2 V, 27 C
      - 1.547 ns
      - within 15% of the macro
      - model
-     - N3
+     - D3
    * - ff_hot
      - 1.3 V, 85 C
-     - {acc_ff}
+     - not run to its end
      - none
      - extracted column
-     - N3
+     - N2
    * - ss, stretch
      - 1.2 V, 85 C
      - 2.054 ns
      - under 4 ns (stretch)
      - extracted column, read-path bench at the locked code
-     - N3
+     - D3
    * - ss, stretch
      - 1.2 V, 85 C
      - 2.056 ns
@@ -206,7 +206,11 @@ model's figure beside the macro's at the typical corner.
      - extracted column, macro
      - C2
 
-The column, with its 16 cells and periphery, is the extracted drawn
+With the restored and matched delay line the macro run at sf_cold stops
+on a tiny timestep, and the runs at tt, ff_hot and fs_hot were ended
+before their end (note "Macro bench stops at sf_cold (open)"). Run K
+gave 1.556, 1.111, 3.338 and 3.972 ns at tt, ff_hot, fs_hot and sf_cold
+with the earlier delay line. The column, with its 16 cells and periphery, is the extracted drawn
 layout in every column position. The timing block, the decoder and the
 input latches are schematics with estimated wire loads.
 
@@ -224,8 +228,9 @@ supply, because that is what a capture needs. A capture that would come
 after the read phase has ended never comes. The parameters come from the
 read-path bench run over all 16 codes at the model bench's corner, whose
 column is extracted. The figures at the typical corner are given below,
-from run N3. With them the model's read access is 1.547 ns, MODEL_DIFF the
-extracted macro's MACRO_TT_ACC.
+from run D3. With them the model's read access is 1.547 ns. The macro's
+run at tt on this delay line did not end, so the two are not compared
+here, and run K's macro gave 1.556 ns with the earlier one.
 
 .. list-table::
    :header-rows: 1
@@ -292,10 +297,42 @@ the first passing code of the read-path bench and of the model.
      - cal_fail
      - First passing code, read-path bench
      - First passing code, model
-{codes_table}
-The macro's and the read-path bench's figures are from run N3 on the
-extracted column, and the model's from run N3 at tt. The model at the
-other corners was last run in run S, on the earlier delay line. The model
+   * - tt
+     - not run to its end
+     - not run to its end
+     - not run to its end
+     - 2
+     - 2
+   * - ss_cold
+     - 3
+     - 18
+     - 0
+     - 2
+     - not rerun
+   * - ff_hot
+     - not run to its end
+     - not run to its end
+     - not run to its end
+     - 2
+     - not rerun
+   * - sf_cold
+     - the run stops
+     - the run stops
+     - the run stops
+     - 2
+     - not rerun
+   * - fs_hot
+     - not run to its end
+     - not run to its end
+     - not run to its end
+     - 2
+     - not rerun
+
+The macro's figures at ss_cold are from run MS, the read-path bench's
+and the model's from run D3, all on the extracted column. The macro runs
+at the other corners did not end (note "Macro bench stops at sf_cold
+(open)"), and the model at the other corners was last run in run S, on
+the earlier delay line. The model
 locks code 3 in 18 cycles at the typical corner, as the macro does. After the
 lock, March C- with solid data reads every word right on the transistor
 macro at tt (run T1, locked code 3) and on the model (the controller bench
@@ -388,27 +425,27 @@ the bitlines. The figures at every corner are given below.
      - Periphery leakage
    * - tt
      - 1.2 V, 27 C
-     - {pow_tt} (N3)
+     - not run to its end
      - 0.025 nA (Q)
      - 32.5 nA (Q)
    * - ss_cold
      - 0.9 V, -20 C
-     - {pow_ss} (N3)
+     - 86.8 uW (MS)
      - 0.008 nA (Q)
      - 2.8 nA (Q)
    * - ff_hot
      - 1.3 V, 85 C
-     - {pow_ff} (N3)
-     - {cell_leak} (N3)
-     - {peri_leak_na} (N3)
+     - not run to its end
+     - 0.911 nA (K)
+     - 1572 nA (K)
    * - sf_cold
      - 0.9 V, -20 C
-     - {pow_sf} (N3)
+     - the run stops
      - 0.006 nA (Q)
      - 6.6 nA (Q)
    * - fs_hot
      - 0.9 V, 85 C
-     - {pow_fs} (N3)
+     - not run to its end
      - 0.221 nA (Q)
      - 205.6 nA (Q)
    * - ss, stretch
@@ -417,9 +454,10 @@ the bitlines. The figures at every corner are given below.
      -
      -
 
-Every figure is from the extracted column. The leakage figures of run Q
-were taken before the delay line was restored and matched, whose added
-devices sit in the periphery. The specification bounds
+Every figure is from the extracted column. The leakage figures of runs K
+and Q were taken before the delay line was restored and matched, whose
+added devices sit in the periphery, and the leakage bench has not been
+run to its end on it. The specification bounds
 average power at the typical corner (at most 200 uW) and cell leakage at
 ff_hot (at most 2 nA per bit). The power at ff_hot, 1.3 V, is above
 200 uW, where no limit applies. The cell figure is the worse of all-ones
@@ -433,8 +471,7 @@ without the controller.
 
 The hold and wordline write margins are DC sweeps of one schematic cell at
 0.9 V, over 200 fixed-seed mismatch samples at each corner. The table
-gives mean less 4 sigma, from run K. The cells are unchanged since, and
-run N3 gave the same figures at every corner.
+gives mean less 4 sigma, from run K. The cells are unchanged since.
 
 .. list-table::
    :header-rows: 1
@@ -507,17 +544,20 @@ Every figure above names one of the runs below.
 
    * - Run
      - What was run
-   * - N3
-     - ``.ci/run`` on a fresh clone of revision 04adf30, on an otherwise
-       idle machine, which ends in ``signoff run`` on both configurations
    * - N2
-     - the same on revision bf88dff, stopped once its macro run at sf_cold
-       had stopped on a tiny timestep (note "Floating stack nodes stop the
-       macro")
+     - ``.ci/run`` on a fresh clone of revision bf88dff, ended by hand once
+       its macro run at sf_cold had stopped on a tiny timestep (note "Macro
+       bench stops at sf_cold (open)")
+   * - N3
+     - the same on revision 04adf30, with the delay line's stack nodes
+       clamped, which stopped at sf_cold as well
+   * - MS
+     - ``signoff sim signoff/hilrow.toml macro --corner ss_cold`` on
+       revision e8848e1, beside other runs
    * - D3
      - ``signoff sim`` of the read-path bench at every corner, at
        ss_cold_bcs and at ss, 1.2 V, 85 C, and of the model bench at tt,
-       on revision e8848e1, before the stack nodes were clamped
+       on revision e8848e1
    * - G2, F3, C2
      - ``make guard-step`` (ss_cold and ss_cold_bcs only), ``make
        fall-sequence`` and ``make crossings`` on the cells of revision

@@ -238,7 +238,8 @@ A run listed as open is on the pending list of the sign-off configuration.
      - The stretch row at 1.2 V, 85 C is timed by the read-path bench
        instead of a macro run, and the restore reads are reads inside the
        existing read-path runs.
-     - The CPU minutes that ``.ci/run`` prints, in the README (run N2).
+     - The CPU minutes that ``.ci/run`` prints, in the README. No run on
+       the restored delay line has ended yet (open).
    * - 26
      - The macro bench stopped on a tiny timestep at ss, 0.9 V, 85 C, a
        point of the specified range that no locked corner reaches, since

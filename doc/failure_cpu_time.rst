@@ -66,5 +66,8 @@ The stretch row leaves the macro bench
   read-path runs, and the ten mismatch samples leave them out. The
   starting states of the cells cost each macro run about a minute and a
   half more at its operating point (note "Cells resolved together at the
-  operating point"). Run N2 on revision bf88dff printed CI_CPU CPU minutes
-  in CI_WALL minutes. CPU_VERDICT
+  operating point"). No run of ``.ci/run`` on this delay line has ended,
+  because its macro run at sf_cold stops (note "Macro bench stops at
+  sf_cold (open)"), so its CPU minutes are not known. In run N2 the five
+  macro runs side by side reached cycle 80 in about 33 minutes, where the
+  whole runs of run K took 23 to 25 minutes, so the budget stays open.

@@ -1,28 +1,38 @@
-=====================================
-Floating stack nodes stop the macro
-=====================================
+=========================================
+Macro bench stops at sf_cold (open)
+=========================================
 
-In run N2 (``.ci/run`` on revision bf88dff) the macro bench at sf_cold
-stopped on "Timestep too small" 885 ns into its run, in its 45th cycle,
-5 ns after a fall of CLK, with the cause unrecorded. The other four
-corners and the seven vertices of run C2 ran through on the same cells.
+With the restored and matched delay line, the macro bench at sf_cold
+stops on "Timestep too small", with the cause unrecorded. In run N2
+(``.ci/run`` on revision bf88dff, whose cells are those of e8848e1) it
+stopped 885 ns into its run, in its 45th cycle. The other four locked
+corners were past cycle 80 with no stop when the run was ended by hand,
+and the seven vertices of run C2 and the ss_cold run MS went to their end
+with no pattern error. The figures of the macro at tt, ff_hot, sf_cold
+and fs_hot for this delay line are therefore missing, and CI fails on
+the macro rows at sf_cold. This is not mended.
 
-Cause
-  The stack copy of the restored delay line has nodes between devices
-  that share a gate: between the two access devices of each branch (gate
-  REPL), between the two drivers (gate RWLR), and the node S0 between the
-  access and driver halves. While those devices are off the nodes float.
-  REPL falls when the replica's bitline is precharged in the low phase,
-  and RWLR at the fall of CLK, and each fall couples its floating nodes
-  below ground through the gate overlaps in one step. That is the pattern
-  of the earlier stops (note "Transient stops on a tiny timestep"), and
-  the stop came at the point of the low phase where REPL falls. The deck
-  was not rerun with more probes, so this cause is inferred from the
-  timing and the earlier stops, not seen in the waveforms.
+First try
+  The stack copy's inner nodes float while their devices are off, and a
+  floating node coupled below ground was the cause of the earlier stops
+  (note "Transient stops on a tiny timestep"). Revision 04adf30 clamped
+  each inner node to VSS with a minimum NMOS while its gate signal was
+  low. In run N3 (``.ci/run`` on that revision) the macro at sf_cold then
+  stopped earlier, 466 ns into its run. The clamps were taken out again,
+  so the cells are those of e8848e1.
 
-Fix
-  Each inner node is clamped to VSS by a minimum NMOS while its gate
-  signal is low: the access nodes and S0 by the inverse of REPL, the
-  driver nodes by the inverse of RWLR. No node of the stack floats, and
-  every read starts with the stack discharged. Revision 04adf30 carries
-  the clamps. Run N3 is ``.ci/run`` on it.
+What the waveforms show
+  A copy of run N3's sf_cold deck saving every node up to the stop (2,399
+  points) shows the stop 6 ns after a fall of CLK, in the last steps of
+  the read bitlines' precharge. Every column's RBL rises from -0.016 V to
+  0.907 V in the last six points. At that point the read-stack node of
+  the cell of word 0 or 1 in every column is at -0.07 to -0.08 V, and the
+  inner nodes of ten of the decoder's gates are at -0.17 V. No node of the
+  delay line is among the nodes that moved most. Both stops came at the
+  precharge 5 to 6 ns after a fall of CLK.
+
+Next steps
+  Find the node whose Newton step fails at the precharge, from the same
+  copy of the deck with the solver's trace, and try the settings of the
+  earlier stops (a step cap or trapezoidal integration) on this deck
+  alone before the sign-off settings change.

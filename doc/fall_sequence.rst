@@ -14,8 +14,7 @@ Each step is measured at half the supply, from the later of the events
 before it. Every cell, latch and flip-flop starts from the fixed-seed
 random state of ``benches/random_state.inc``. The figures below are from
 ``make fall-sequence`` on revision e8848e1 (run F3), with the extracted
-column in all 16 positions and the restored delay line, before its stack
-nodes were clamped. It took 22 minutes
+column in all 16 positions and the restored delay line. It took 22 minutes
 beside other runs. The figures of run F2, on revision 3d07116 before the
 delay line was restored, were the same to within 0.025 ns.
 

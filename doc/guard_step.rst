@@ -36,8 +36,7 @@ corner and at ss_cold_bcs, with the sweep cut at code 10 and without the
 restore reads, beside the nominal run with the slow cell, and
 ``benches/guard_step_summary.tcl`` sums the run logs up. Run G2 is
 ``make guard-step`` on revision 2b22421, whose cells and benches are
-those of e8848e1, before the stack copy's inner nodes were clamped (note
-"Floating stack nodes stop the macro"), at ss_cold (50 samples, about 75 minutes beside other
+those of e8848e1, at ss_cold (50 samples, about 75 minutes beside other
 runs) and at ss_cold_bcs, where it was stopped after 16 samples to leave
 the machine to the crossings. The other four corners were not run in this
 revision, because the 306 runs take about 730 CPU minutes. Run D3 is

@@ -57,43 +57,43 @@ fixed-seed mismatch samples at 0.9 V. The runs are named below the table.
 
 | Figure | Specification | Earlier delay line | This revision | Model |
 |---|---|---|---|---|
-| Pattern errors, tt | 0 | 0 (K) | {pat_tt} (N3) | 0 (N3) |
-| Pattern errors, ss_cold, ff_hot, sf_cold, fs_hot | 0 | 0, 0, 0, 0 (K) | {pat_other} (N3) | |
+| Pattern errors, tt | 0 | 0 (K) | not run to its end | 0 (D3) |
+| Pattern errors, ss_cold, ff_hot, sf_cold, fs_hot | 0 | 0, 0, 0, 0 (K) | 0 at ss_cold (MS); the others not run to their end, and sf_cold stops on a tiny timestep (N2) | |
 | Pattern errors at the seven other vertices of 0.9 to 1.3 V and -20 to 85 C, ss and ff | 0 (project check) | the bench stopped at ss, 0.9 V, 85 C (finding 26) | 0 at every vertex (C2) | |
-| Cycles from reset to lock, every corner run | at most 80 | 18 to 22 (K) | {cycles} (N3) | 18 at tt (N3) |
-| Locked code, tt, ss_cold, ff_hot, sf_cold, fs_hot | 3 to 10 (project row) | 3, 3, 3, 3, 4 (K) | {codes} (N3) | 3 at tt (N3) |
-| First passing code of the read-path bench, same order | 2 to 9 (project row) | 2, 2, 2, 2, 3 (K) | 2, 2, 2, 2, 2 (N3) | 2 at tt (N3) |
-| First passing code, 10 mismatch samples at ss_cold | 2 to 9 (project row) | 2 to 3, word 8 at its drawn threshold (K) | 2 to 3, with the 66 mV cell in word 8, 0 read errors at the locked code (N3) | |
-| Zero-slack margin, slow cell, worst corner | at least 0 (project row) | 0.147 ns, ff_hot (K) | 0.147 ns, ff_hot (N3) | |
-| Wrong bits of the reads at code 10 after two writes, ten idle cycles and a read at code 15, every corner | 0 (project row) | 8 at ss_cold after two writes (F2) | 0 at every corner (N3), and 0 in the fall-sequence bench at ss_cold and ff_hot (F3) | |
-| Least level of the delay line's node at those reads | at least 0.98 VDD (project row) | 0.76 VDD at ss_cold (F2) | 0.9998 VDD, ss_cold (N3) | |
+| Cycles from reset to lock, every corner run | at most 80 | 18 to 22 (K) | 18 at ss_cold (MS) and at the seven vertices (C2) | 18 at tt (D3) |
+| Locked code, tt, ss_cold, ff_hot, sf_cold, fs_hot | 3 to 10 (project row) | 3, 3, 3, 3, 4 (K) | 3 at ss_cold (MS) and at the seven vertices (C2) | 3 at tt (D3) |
+| First passing code of the read-path bench, same order | 2 to 9 (project row) | 2, 2, 2, 2, 3 (K) | 2, 2, 2, 2, 2 (D3) | 2 at tt (D3) |
+| First passing code, 10 mismatch samples at ss_cold | 2 to 9 (project row) | 2 to 3, word 8 at its drawn threshold (K) | 2 to 3, with the 66 mV cell in word 8, 0 read errors at the locked code (D3) | |
+| Zero-slack margin, slow cell, worst corner | at least 0 (project row) | 0.147 ns, ff_hot (K) | 0.147 ns, ff_hot (D3) | |
+| Wrong bits of the reads at code 10 after two writes, ten idle cycles and a read at code 15, every corner | 0 (project row) | 8 at ss_cold after two writes (F2) | 0 at every corner (D3), and 0 in the fall-sequence bench at ss_cold and ff_hot (F3) | |
+| Least level of the delay line's node at those reads | at least 0.98 VDD (project row) | 0.76 VDD at ss_cold (F2) | 0.9998 VDD, ss_cold (D3) | |
 | Step spread, one sigma over the mean, ss_cold | at most 4% (plan) | 7.2%, the read current of the single stack copy (G) | 3.24%, 50 samples (G2) | |
-| Least step over codes 2 to 10 at ss_cold against the 66 mV cell's extra time | 0.9 x step x (1 - 3 x spread) at least that time (plan) | 0.592 against 0.452 ns, one run (R) | 0.673 against 0.486 ns (N3), so 0.547 ns against 0.486 ns | |
-| Read access, tt, 1.2 V | model within 15% of the extracted figure | 1.556 ns (K) | {acc_tt} (N3) | {model_acc} (N3), {model_diff} |
-| Read access, ff_hot, 1.3 V | none | 1.111 ns (K) | {acc_ff} (N3) | |
-| Read access, fs_hot, 0.9 V | at most 8 ns (extracted) | 3.338 ns (K) | {acc_fs} (N3) | |
-| Read access, sf_cold, 0.9 V | at most 8 ns (extracted) | 3.972 ns (K) | {acc_sf} (N3) | |
-| Read access, ss_cold, 0.9 V | at most 8 ns (extracted), 5.5 ns budget (plan) | 4.950 ns (K) | {acc_ss} (N3) | |
-| Read access, ss, 1.2 V, 85 C (stretch) | under 4 ns | 2.054 ns, macro (K) | 2.054 ns, read-path bench (N3); 2.056 ns, macro (C2) | |
+| Least step over codes 2 to 10 at ss_cold against the 66 mV cell's extra time | 0.9 x step x (1 - 3 x spread) at least that time (plan) | 0.592 against 0.452 ns, one run (R) | 0.673 against 0.486 ns (D3), so 0.547 ns against 0.486 ns | |
+| Read access, tt, 1.2 V | model within 15% of the extracted figure | 1.556 ns (K) | not run to its end | 1.547 ns (D3), not compared |
+| Read access, ff_hot, 1.3 V | none | 1.111 ns (K) | not run to its end | |
+| Read access, fs_hot, 0.9 V | at most 8 ns (extracted) | 3.338 ns (K) | not run to its end | |
+| Read access, sf_cold, 0.9 V | at most 8 ns (extracted) | 3.972 ns (K) | stops on a tiny timestep (N2) | |
+| Read access, ss_cold, 0.9 V | at most 8 ns (extracted), 5.5 ns budget (plan) | 4.950 ns (K) | 5.098 ns (MS) | |
+| Read access, ss, 1.2 V, 85 C (stretch) | under 4 ns | 2.054 ns, macro (K) | 2.054 ns, read-path bench (D3); 2.056 ns, macro (C2) | |
 | Slow-cell read errors after a lock at either end of 0.9 to 1.3 V and -20 to 85 C, every process corner | 0 (project row) | 0 (S, model) | not rerun on this delay line (pending) | |
 | The same with 0.8 V in the range (stretch) | 0 | 256 wrong bits, at ss and fs at 0.8 V, -20 and 27 C (S, model) | not rerun | |
-| March C- errors, tt | 0 (project check) | 0 (T1, note "March C- test") | not rerun on transistors; 0 on the model (N3) | |
-| Average power, tt, 50 MHz | at most 200 uW | 160.0 uW (K) | {power_tt} (N3) | |
-| Hold margin, mean less 4 sigma, worst corner (ff_hot) | at least 60 mV | 293.2 mV (K) | {hold} (N3) | |
-| Write margin, mean less 4 sigma, worst corner (sf_cold) | at least 100 mV | 202.1 mV (K) | {write} (N3) | |
-| Write margin, ss_cold, 0.8 V, mean and sigma (stretch) | at least 100 mV | 193.7 and 13.0 mV (K) | {write08} (N3) | |
-| Cell standby leakage with the bitline share, ff, 1.3 V, 85 C | at most 2 nA | 0.911 nA, all ones (K) | {cell_leak} (N3) | |
-| Periphery standby leakage, ff, 1.3 V, 85 C | reported | 1.57 uA (K) | {peri_leak} (N3) | |
+| March C- errors, tt | 0 (project check) | 0 (T1, note "March C- test") | not rerun | |
+| Average power, tt, 50 MHz | at most 200 uW | 160.0 uW (K) | not run to its end | |
+| Hold margin, mean less 4 sigma, worst corner (ff_hot) | at least 60 mV | 293.2 mV (K) | cells unchanged, not rerun to its end | |
+| Write margin, mean less 4 sigma, worst corner (sf_cold) | at least 100 mV | 202.1 mV (K) | cells unchanged, not rerun to its end | |
+| Write margin, ss_cold, 0.8 V, mean and sigma (stretch) | at least 100 mV | 193.7 and 13.0 mV (K) | cells unchanged, not rerun to its end | |
+| Cell standby leakage with the bitline share, ff, 1.3 V, 85 C | at most 2 nA | 0.911 nA, all ones (K) | not rerun | |
+| Periphery standby leakage, ff, 1.3 V, 85 C | reported | 1.57 uA (K) | not rerun | |
 | Least fall-sequence step, ss_cold and ff_hot | none (budget 0.2 ns) | 0.573 and 0.269 ns (F2) | 0.573 and 0.270 ns (F3) | |
-| Controller: routing violations, setup and hold slack at the slow and fast corners, 5% derate | 0, at least 0 | 0; 1.379 and 0.373 ns slow, 1.624 and 0.129 ns fast (CF1) | {flow} (N3) | |
-| Column area, bitcell | cell at most 15 um2 (plan) | 484.24 um2, cell 21.96 um2 (K) | 484.24 um2 (N3) | |
+| Controller: routing violations, setup and hold slack at the slow and fast corners, 5% derate | 0, at least 0 | 0; 1.379 and 0.373 ns slow, 1.624 and 0.129 ns fast (CF1) | controller unchanged, not rerun | |
+| Column area, bitcell | cell at most 15 um2 (plan) | 484.24 um2, cell 21.96 um2 (K) | 484.24 um2, column unchanged (K) | |
 
 The runs are the following.
 
 | Run | What was run | Revision |
 |---|---|---|
-| N3 | `.ci/run` on a fresh clone with an empty HOME and the specification's folder beside it, on an otherwise idle machine, ending in `signoff run` on `signoff/column.toml` and `signoff/hilrow.toml` | 04adf30 |
-| N2 | the same, stopped by hand once its macro run at sf_cold had stopped on a tiny timestep (note "Floating stack nodes stop the macro") | bf88dff |
+| N3 | `.ci/run` on a fresh clone with an empty HOME and the specification's folder beside it, with the stack nodes of the delay line clamped, ended by hand once its macro run at sf_cold had stopped on a tiny timestep (note "Macro bench stops at sf_cold (open)") | 04adf30 |
+| N2 | the same without the clamps, ended by hand once its macro run at sf_cold had stopped | bf88dff |
 | D3 | `signoff sim` of the read-path bench without mismatch at every corner, at ss_cold_bcs and at ss, 1.2 V, 85 C, with the ten mismatch samples at ss_cold, and of the model bench at tt | e8848e1 |
 | MS | `signoff sim signoff/hilrow.toml macro --corner ss_cold`, beside other runs | e8848e1 |
 | G2 | `make guard-step` at ss_cold and ss_cold_bcs (note "Guard-step sizing") | 2b22421 |
@@ -116,25 +116,31 @@ The runs are the following.
 | IP1, CF1 | `make input-path` and `make flow` (note "Controller flow") | 1f980f9 |
 | IP2 | `make input-path`, with the timing block instantiated (note "Controller flow") | ee05b19 |
 
-The read access at ss_cold is {acc_ss} in run N3, within the
+This revision is not signed off. With the restored and matched delay
+line the macro bench at sf_cold stops on a tiny timestep at the precharge
+after a fall of CLK, 885 ns into its run (N2), and CI fails on the macro
+rows there (note "Macro bench stops at sf_cold (open)"). The macro ran to
+its end at ss_cold (run MS) and at the seven vertices of run C2, and the
+other four locked corners of run N2 were past cycle 80 with no stop when
+that run was ended, so their figures are missing here. The figures of
+this revision come from runs D3, MS, C2, F3 and G2 on revision e8848e1,
+whose cells are those of this revision.
+
+The read access at ss_cold is 5.098 ns in run MS, within the
 specification's 8 ns and the plan's budget of 5.5 ns for the extracted
 column, against 4.95 ns with the earlier delay line. The matched delay
 line's larger step and its deeper stack copy put the capturing edge later
 (note "Guard-step sizing"). The slow cell of the read-path bench (66 mV
 more threshold, 4 sigma or more of read current) reads right at the
-locked code at every corner, and the read-path bench's first passing code
-plus one equals the macro's locked code at every corner. In run N3 the
-five macro runs ran side by side, one core each, beside the other
-benches, and took {macro_min} minutes each from deck to log, for 97 to
-101 cycles at {macro_iter} transient iterations. Run N3 ended in
-{verdict}, took {ci_wall} minutes on this machine's 8 cores, and
-`.ci/run` printed {ci_cpu} CPU minutes. {cpu_sentence}
-
-Runs D3, G2, F3, C2, MS and FM2 were made on revision e8848e1, before
-the inner nodes of the delay line's stack copy were clamped, which
-{clamp_shift}. Run N3 repeats the read-path,
-model and macro figures of the locked corners with the clamps, and the
-others have not been rerun on them.
+locked code at every corner (run D3). The CPU minutes of `.ci/run` on
+this delay line are not known, since no run of it ended. Run N, on
+revision 449e29f with the earlier delay line, printed 191.6 CPU minutes,
+and its six macro runs took 23 to 25 minutes each. Here the stretch row
+at 1.2 V, 85 C has left the macro bench, so CI runs five macro runs, and
+the read-path runs grow by the restore reads. In run N2 the five macro
+runs side by side reached cycle 80 in about 33 minutes, where run K's
+took 23 to 25 minutes for the whole run, so the budget is open (note
+"Macro bench slower than its CPU budget").
 
 The datasheet (`doc/datasheet.rst`) gives every corner's figures. Rows
 that are not met yet, and parts that are not built yet, are listed with
@@ -225,9 +231,7 @@ never rises and calibration counts it as failing. At ss_cold SAE rises
 The stack copy is three branches of two of the cell's own read stacks in
 series, so it follows the cell's read current at 1.5 times its value with
 six times the gate area, and its step spreads by 3.24% (one sigma) over
-50 samples at ss_cold (run G2). Each inner node of the copy is clamped to
-VSS while its devices are off, so no node floats (note "Floating stack
-nodes stop the macro"). Each unit is 5.75 um square, about 50 fF, sized so that 0.9 times
+50 samples at ss_cold (run G2). Each unit is 5.75 um square, about 50 fF, sized so that 0.9 times
 the least step, less three sigma of its spread, clears the extra SENSE
 time of the 66 mV cell at ss_cold, and the step still clears it with the
 bcs capacitance (note "Guard-step sizing").
