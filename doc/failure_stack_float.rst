@@ -31,6 +31,12 @@ What the waveforms show
   delay line is among the nodes that moved most. Both stops came at the
   precharge 5 to 6 ns after a fall of CLK.
 
+Solver settings
+  A copy of the sf_cold deck of this revision with trapezoidal integration
+  stopped earlier, 424 ns into the run. Copies with a relative tolerance
+  of 5e-4 and with the deck's own settings were still short of 885 ns
+  when the session ended, and a 0.5 ns step cap was stopped unfinished.
+
 Next steps
   Find the node whose Newton step fails at the precharge, from the same
   copy of the deck with the solver's trace, and try the settings of the
