@@ -33,9 +33,11 @@ What the waveforms show
 
 Solver settings
   A copy of the sf_cold deck of this revision with trapezoidal integration
-  stopped earlier, 424 ns into the run. Copies with a relative tolerance
-  of 5e-4 and with the deck's own settings were still short of 885 ns
-  when the session ended, and a 0.5 ns step cap was stopped unfinished.
+  stopped earlier, 424 ns into the run. The copy with the deck's own
+  settings stopped at 885.188 ns, as run N2 did. The copy with a relative
+  tolerance of 5e-4 ran to 900 ns with no stop, in 35,639 iterations. It
+  was not run further, nor at the other corners, and a 0.5 ns step cap
+  was stopped unfinished.
 
 Next steps
   Find the node whose Newton step fails at the precharge, from the same
