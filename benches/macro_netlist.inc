@@ -144,6 +144,10 @@ adout [dout15 dout14 dout13 dout12 dout11 dout10 dout9 dout8
 * ----------------------------------------------------------------------------
 * A 100 pA current tolerance lets Newton converge where the fall of D2
 * pushes the floating stack node of the SAE gate below ground, and KLU
-* factors fastest. The notes "Transient stops on a tiny timestep" and
-* "Macro bench slower than its CPU budget" give the runs.
-.option abstol=1e-10 klu
+* factors fastest. A relative tolerance of 5e-4 keeps the step small
+* enough at the read bitlines' precharge that Newton converges there; at
+* 1e-3 the sf_cold run stopped on a tiny timestep 885 ns in, after more
+* iterations than the tighter run took to 900 ns. The notes "Transient
+* stops on a tiny timestep", "Macro bench slower than its CPU budget" and
+* "Macro bench stops at sf_cold" give the runs.
+.option abstol=1e-10 reltol=5e-4 klu
