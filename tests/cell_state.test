@@ -62,14 +62,16 @@ proc instances {path parent child} {
     return $found
 }
 
-# .ic settings of a file as a list of {node value} pairs
+# state switches of a file as a list of {node level} pairs
 proc settings {text} {
     set pairs {}
     foreach line [spice_lines $text] {
-        if {![string match .ic* $line]} { continue }
-        foreach {all node value} [regexp -all -inline {v\(([^)]+)\)=(\S+)} $line] {
-            lappend pairs [list $node $value]
+        set words [regexp -all -inline {\S+} $line]
+        if {[string index $line 0] ne "s"} { continue }
+        if {[lrange $words 3 end] ne {state_release 0 state_switch}} {
+            error "unexpected switch: $line"
         }
+        lappend pairs [list [lindex $words 1] [lindex $words 2]]
     }
     return $pairs
 }
@@ -77,29 +79,26 @@ proc settings {text} {
 # ----------------------------------------------------------------------------
 # Expected state elements
 # ----------------------------------------------------------------------------
-# Every pair is listed as {node_one node_two}, which must hold opposite
-# levels. A flip-flop's master and slave must hold the same bit.
+# Each element is listed by the one node that its state sets. A flip-flop's
+# master and slave must hold the same bit.
 
-set core   [file join $root cells hilrow_core.sp]
-set column [file join $root cells hilrow_column.sp]
-set pairs  {}
-set flops  {}
+set core     [file join $root cells hilrow_core.sp]
+set column   [file join $root cells hilrow_column.sp]
+set elements {}
+set flops    {}
 foreach instance [instances $core hilrow_core hilrow_column] {
     lassign $instance name nets
-    set dout [lindex $nets 1]
     foreach cell [instances $column hilrow_column hilrow_bitcell] {
-        set cell xcore.$name.[lindex $cell 0]
-        lappend pairs [list ${cell}_q ${cell}_qb]
+        lappend elements xcore.$name.[lindex $cell 0]_q
     }
     foreach flop [instances $column hilrow_column hilrow_sense_latch] {
         set flop xcore.$name.[lindex $flop 0]
-        lappend pairs [list ${flop}_m ${flop}_mb] [list ${flop}_s $dout]
+        lappend elements ${flop}_m ${flop}_s
         lappend flops [list ${flop}_m ${flop}_s]
     }
 }
 foreach latch [instances $core hilrow_core sg13g2_dlhq_1] {
-    set latch xcore.[lindex $latch 0]
-    lappend pairs [list $latch.qint $latch.qint_b]
+    lappend elements xcore.[lindex $latch 0].qint
 }
 
 # ----------------------------------------------------------------------------
@@ -107,7 +106,7 @@ foreach latch [instances $core hilrow_core sg13g2_dlhq_1] {
 # ----------------------------------------------------------------------------
 
 test element_count {the core holds 256 cells, 16 flip-flops and 26 latches} -body {
-    list [llength $pairs] [llength $flops]
+    list [llength $elements] [llength $flops]
 } -result [list [expr {256 + 2 * 16 + 26}] 16]
 
 test no_other_storage {no cell of the core holds a latch or flip-flop without a state} -body {
@@ -151,24 +150,17 @@ test committed_leakage_state {leakage_state.inc is the output of the leakage mod
     expr {[run_script leakage] eq [string trimright [slurp [file join $root benches leakage_state.inc]] "\n"]}
 } -result 1
 
-test one_state_each {every element has exactly one complementary state, and nothing else is set} -body {
+test one_state_each {every element has exactly one level set, and nothing else is set} -body {
     set values {}
     set errors {}
     foreach setting [settings [slurp $state]] {
         lassign $setting node value
         if {[dict exists $values $node]} { lappend errors "$node set twice" }
-        if {$value ni {{{vdd}} 0}} { lappend errors "$node set to $value" }
+        if {$value ni {state_high 0}} { lappend errors "$node set to $value" }
         dict set values $node $value
     }
-    set listed {}
-    foreach pair $pairs {
-        lassign $pair one two
-        lappend listed $one $two
-        if {![dict exists $values $one] || ![dict exists $values $two]} {
-            lappend errors "no state for $one and $two"
-        } elseif {[dict get $values $one] eq [dict get $values $two]} {
-            lappend errors "$one and $two are not complementary"
-        }
+    foreach node $elements {
+        if {![dict exists $values $node]} { lappend errors "no state for $node" }
     }
     foreach flop $flops {
         lassign $flop master slave
@@ -178,16 +170,23 @@ test one_state_each {every element has exactly one complementary state, and noth
         }
     }
     foreach node [dict keys $values] {
-        if {$node ni $listed} { lappend errors "$node is no storage node" }
+        if {$node ni $elements} { lappend errors "$node is no storage node" }
     }
     set errors
 } -result {}
+
+test switches_released {the switches close in the operating point and open in the first picosecond} -body {
+    set lines [spice_lines [slurp $state]]
+    list [lsearch -inline -glob $lines ".model state_switch *"] \
+         [lsearch -inline -glob $lines "vstate_release *"] \
+         [lsearch -inline -glob $lines "vstate_high *"]
+} -result {{.model state_switch sw vt=0.5 vh=0.1 ron=100 roff=1e15} {vstate_release state_release 0 pwl(0 1 1p 0)} {vstate_high    state_high    0 {vdd}}}
 
 test both_levels_drawn {the random state holds both levels among the cells} -body {
     set ones 0
     foreach setting [settings [slurp $state]] {
         lassign $setting node value
-        if {[string match *_q $node] && $value eq "{vdd}"} { incr ones }
+        if {[string match *_q $node] && $value eq "state_high"} { incr ones }
     }
     expr {$ones > 64 && $ones < 192}
 } -result 1

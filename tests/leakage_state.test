@@ -41,15 +41,14 @@ proc flipped_copy {} {
   set text [read $channel]
   close $channel
 
-  set cell xcore.xcol5.xc9
-  set text [replace_state $text $cell \
-    ".ic v(${cell}_q)=\{vdd*(1-checkerboard)\} v(${cell}_qb)=\{vdd*checkerboard\}" \
-    ".ic v(${cell}_q)=\{vdd*checkerboard\} v(${cell}_qb)=\{vdd*(1-checkerboard)\}"]
+  set text [replace_state $text xcore.xcol5.xc9 \
+    "xcore.xcol5.xc9_q            state_data " \
+    "xcore.xcol5.xc9_q            state_flip "]
+  append text "Vstate_flip    state_flip    0 \{vdd*checkerboard\}\n"
 
-  set cell xcore.xcol2.xc4
-  set text [replace_state $text $cell \
-    ".ic v(${cell}_q)=\{vdd*(1-checkerboard)\} v(${cell}_qb)=\{vdd*checkerboard\}" \
-    ".ic v(${cell}_q)=\{vdd\} v(${cell}_qb)=0"]
+  set text [replace_state $text xcore.xcol2.xc4 \
+    "xcore.xcol2.xc4_q            state_data " \
+    "xcore.xcol2.xc4_q            state_high "]
 
   set channel [open $name w]
   puts -nonewline $channel $text
