@@ -15,7 +15,7 @@
 # each node did the same, but each .ic node costs every Newton iteration of
 # the held operating point a pass over all nodes of the matrix, and at
 # sf_cold the macro's operating point took 95 s with .ic on both nodes of
-# every element and 9 s with the switches. The open switch leaves 1e15 ohm.
+# every element and 13 s with the switches. The open switch leaves 1e15 ohm.
 #
 # leakage holds every cell of the array for the leakage bench. random draws
 # one state for every cell, sense flip-flop and input latch of the core from

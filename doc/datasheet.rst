@@ -159,46 +159,46 @@ model's figure beside the macro's at the typical corner.
      - Run
    * - ss_cold
      - 0.9 V, -20 C
-     - 5.098 ns
+     - 5.045 ns
      - at most 8 ns
      - extracted column
-     - MS
+     - N5
    * - sf_cold
      - 0.9 V, -20 C
-     - the run stops on a tiny timestep
+     - 4.064 ns
      - at most 8 ns
      - extracted column
-     - N2
+     - N5
    * - fs_hot
      - 0.9 V, 85 C
-     - not run to its end
+     - 3.002 ns
      - at most 8 ns
      - extracted column
-     - N2
+     - N5
    * - tt
      - 1.2 V, 27 C
-     - not run to its end
+     - 1.563 ns
      - none
      - extracted column
-     - N2
+     - N5
    * - tt
      - 1.2 V, 27 C
-     - 1.547 ns
+     - 1.547 ns, 1.01% below the macro
      - within 15% of the macro
      - model
-     - D3
+     - N5
    * - ff_hot
      - 1.3 V, 85 C
-     - not run to its end
+     - 1.126 ns
      - none
      - extracted column
-     - N2
+     - N5
    * - ss, stretch
      - 1.2 V, 85 C
      - 2.054 ns
      - under 4 ns (stretch)
      - extracted column, read-path bench at the locked code
-     - D3
+     - D3, N5
    * - ss, stretch
      - 1.2 V, 85 C
      - 2.056 ns
@@ -206,11 +206,10 @@ model's figure beside the macro's at the typical corner.
      - extracted column, macro
      - C2
 
-With the restored and matched delay line the macro run at sf_cold stops
-on a tiny timestep, and the runs at tt, ff_hot and fs_hot were ended
-before their end (note "Macro bench stops at sf_cold (open)"). Run K
-gave 1.556, 1.111, 3.338 and 3.972 ns at tt, ff_hot, fs_hot and sf_cold
-with the earlier delay line. The column, with its 16 cells and periphery, is the extracted drawn
+With the earlier delay line run K gave 4.950, 3.972, 3.338, 1.556 and
+1.111 ns at ss_cold, sf_cold, fs_hot, tt and ff_hot. The stretch point's
+macro run of C2 started its cells with .ic at a relative tolerance of
+1e-3 (note "Macro bench stops at sf_cold"). The column, with its 16 cells and periphery, is the extracted drawn
 layout in every column position. The timing block, the decoder and the
 input latches are schematics with estimated wire loads.
 
@@ -298,9 +297,9 @@ the first passing code of the read-path bench and of the model.
      - First passing code, read-path bench
      - First passing code, model
    * - tt
-     - not run to its end
-     - not run to its end
-     - not run to its end
+     - 3
+     - 18
+     - 0
      - 2
      - 2
    * - ss_cold
@@ -310,29 +309,27 @@ the first passing code of the read-path bench and of the model.
      - 2
      - not rerun
    * - ff_hot
-     - not run to its end
-     - not run to its end
-     - not run to its end
+     - 3
+     - 18
+     - 0
      - 2
      - not rerun
    * - sf_cold
-     - the run stops
-     - the run stops
-     - the run stops
+     - 3
+     - 18
+     - 0
      - 2
      - not rerun
    * - fs_hot
-     - not run to its end
-     - not run to its end
-     - not run to its end
+     - 3
+     - 18
+     - 0
      - 2
      - not rerun
 
-The macro's figures at ss_cold are from run MS, the read-path bench's
-and the model's from run D3, all on the extracted column. The macro runs
-at the other corners did not end (note "Macro bench stops at sf_cold
-(open)"), and the model at the other corners was last run in run S, on
-the earlier delay line. The model
+The figures are from run N5, all on the extracted column, and the
+read-path bench's and the model's agree with run D3. The model at the
+other corners was last run in run S, on the earlier delay line. The model
 locks code 3 in 18 cycles at the typical corner, as the macro does. After the
 lock, March C- with solid data reads every word right on the transistor
 macro at tt (run T1, locked code 3) and on the model (the controller bench
@@ -425,27 +422,27 @@ the bitlines. The figures at every corner are given below.
      - Periphery leakage
    * - tt
      - 1.2 V, 27 C
-     - not run to its end
+     - 161.8 uW (N5)
      - 0.025 nA (Q)
      - 32.5 nA (Q)
    * - ss_cold
      - 0.9 V, -20 C
-     - 86.8 uW (MS)
+     - 86.6 uW (N5)
      - 0.008 nA (Q)
      - 2.8 nA (Q)
    * - ff_hot
      - 1.3 V, 85 C
-     - not run to its end
-     - 0.911 nA (K)
-     - 1572 nA (K)
+     - 202.8 uW (N5)
+     - 0.911 nA (N5)
+     - 1518 nA (N5)
    * - sf_cold
      - 0.9 V, -20 C
-     - the run stops
+     - 87.9 uW (N5)
      - 0.006 nA (Q)
      - 6.6 nA (Q)
    * - fs_hot
      - 0.9 V, 85 C
-     - not run to its end
+     - 89.2 uW (N5)
      - 0.221 nA (Q)
      - 205.6 nA (Q)
    * - ss, stretch
@@ -454,10 +451,10 @@ the bitlines. The figures at every corner are given below.
      -
      -
 
-Every figure is from the extracted column. The leakage figures of runs K
-and Q were taken before the delay line was restored and matched, whose
-added devices sit in the periphery, and the leakage bench has not been
-run to its end on it. The specification bounds
+Every figure is from the extracted column. The leakage figures of run Q
+at tt, ss_cold, sf_cold and fs_hot were taken before the delay line was
+restored and matched, whose added devices sit in the periphery. Run N5
+ran the leakage bench at ff_hot only, where its row is. The specification bounds
 average power at the typical corner (at most 200 uW) and cell leakage at
 ff_hot (at most 2 nA per bit). The power at ff_hot, 1.3 V, is above
 200 uW, where no limit applies. The cell figure is the worse of all-ones
@@ -471,7 +468,8 @@ without the controller.
 
 The hold and wordline write margins are DC sweeps of one schematic cell at
 0.9 V, over 200 fixed-seed mismatch samples at each corner. The table
-gives mean less 4 sigma, from run K. The cells are unchanged since.
+gives mean less 4 sigma, from run N5, the same as run K's, since the
+cells are unchanged.
 
 .. list-table::
    :header-rows: 1
@@ -544,10 +542,17 @@ Every figure above names one of the runs below.
 
    * - Run
      - What was run
+   * - N5
+     - ``.ci/run`` on a fresh clone of revision 4d30c1a with an empty HOME,
+       on this machine with nothing else running: SIGNOFF PASS, 268.5 CPU
+       minutes
+   * - N4
+     - the same on revision f3a71f7, beside other runs, with the cells'
+       states set by .ic: SIGNOFF PASS, 314.8 CPU minutes
    * - N2
-     - ``.ci/run`` on a fresh clone of revision bf88dff, ended by hand once
-       its macro run at sf_cold had stopped on a tiny timestep (note "Macro
-       bench stops at sf_cold (open)")
+     - ``.ci/run`` on a fresh clone of revision bf88dff at a relative
+       tolerance of 1e-3, ended by hand once its macro run at sf_cold had
+       stopped on a tiny timestep (note "Macro bench stops at sf_cold")
    * - N3
      - the same on revision 04adf30, with the delay line's stack nodes
        clamped, which stopped at sf_cold as well

@@ -238,8 +238,9 @@ A run listed as open is on the pending list of the sign-off configuration.
      - The stretch row at 1.2 V, 85 C is timed by the read-path bench
        instead of a macro run, and the restore reads are reads inside the
        existing read-path runs.
-     - The CPU minutes that ``.ci/run`` prints, in the README. No run on
-       the restored delay line has ended yet (open).
+     - The CPU minutes that ``.ci/run`` prints, in the README. Run N5
+       printed 268.5, over the budget, so row ci_cpu_minutes stays
+       pending (note "Macro bench slower than its CPU budget").
    * - 26
      - The macro bench stopped on a tiny timestep at ss, 0.9 V, 85 C, a
        point of the specified range that no locked corner reaches, since
@@ -247,7 +248,8 @@ A run listed as open is on the pending list of the sign-off configuration.
      - high
      - Every cell, latch and flip-flop of the macro, March C- and
        fall-sequence benches starts from a fixed-seed random state written
-       by ``benches/cell_state.tcl``.
+       by ``benches/cell_state.tcl``, through switches that open in the
+       first picosecond.
      - ``tests/cell_state.test``. ``make crossings`` runs the macro at the
        seven vertices of the range that CI leaves out, run C2 (note
        "Corner crossings").
@@ -373,5 +375,26 @@ extracted.
      - The check uses ``gt`` and ``ne``. The early SAE comes from the
        delay line's node, left low through the writes and only partly
        restored in the 3 ns between REPL's fall and the read at code 10.
-       Not fixed yet (note "Fall-sequence bench runs").
-     - ``make fall-sequence``, run F2; open as fall_sequence_read.
+       The delay line is now restored from RWLR (finding 21).
+     - ``make fall-sequence``, runs F2 and F3 (note "Fall-sequence bench
+       runs"). Run F3 reads code 10 right at ss_cold and ff_hot.
+   * - L7
+     - With the restored delay line the macro at sf_cold stopped on a
+       tiny timestep at the precharge after a fall of CLK, 885 ns into
+       its run, at a relative tolerance of 1e-3. Clamping the delay
+       line's stack nodes moved the stop to 466 ns.
+     - high
+     - The macro and March C- decks run at a relative tolerance of 5e-4,
+       which costs 29% more iterations (note "Macro bench stops at
+       sf_cold").
+     - Every macro row at sf_cold, run N5.
+   * - L8
+     - The starting states set by .ic cost each macro operating point
+       about 95 s, since ngspice clears the row of every held node by a
+       pass over all nodes on every iteration.
+     - medium
+     - Each state node is tied to its level through a switch that opens
+       in the first picosecond (note "Cells resolved together at the
+       operating point").
+     - ``tests/cell_state.test`` and ``tests/leakage_state.test``, and
+       the macro rows, run N5.

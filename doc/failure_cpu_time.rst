@@ -63,11 +63,35 @@ The stretch row leaves the macro bench
   The stretch row of read access at 1.2 V, 85 C on slow devices is timed
   by the read-path bench at the locked code, so CI runs five macro runs
   instead of six. The restore reads are reads inside the existing
-  read-path runs, and the ten mismatch samples leave them out. The
-  starting states of the cells cost each macro run about a minute and a
-  half more at its operating point (note "Cells resolved together at the
-  operating point"). No run of ``.ci/run`` on this delay line has ended,
-  because its macro run at sf_cold stops (note "Macro bench stops at
-  sf_cold (open)"), so its CPU minutes are not known. In run N2 the five
-  macro runs side by side reached cycle 80 in about 33 minutes, where the
-  whole runs of run K took 23 to 25 minutes, so the budget stays open.
+  read-path runs, and the ten mismatch samples leave them out.
+
+The restored delay line
+  Run N5 (``.ci/run`` on revision 4d30c1a, nothing else running) printed
+  268.5 CPU minutes and run N4 (f3a71f7, beside solver experiments)
+  314.8. In run N5 the five macro runs took 196.9 minutes, 36.8 to 42.2
+  each, with 74,000 to 85,000 Newton iterations of about 29 ms. Two
+  things raised them over run K's 23 to 25 minutes.
+
+  - The relative tolerance of 5e-4, which carries the sf_cold run past
+    its stop (note "Macro bench stops at sf_cold"), takes 29% more
+    iterations than 1e-3.
+  - The starting states were first set with .ic, which took 95 s of each
+    run's operating point. Revision 4d30c1a sets them through switches
+    that open in the first picosecond, and the operating point then takes
+    about 7 s (note "Cells resolved together at the operating point").
+    The leakage bench and its state test, whose runs are mostly the
+    operating point, fell from 5.8 and 6.6 to 1.1 and 0.9 CPU minutes.
+
+  An iteration costs the same with and without the switches (29.6 and
+  30.9 ms in copies of the tt deck cut at 60 ns, run side by side with
+  CI). It evaluates 5,173 PSP devices, and the device load is nine tenths
+  of it. The rest of CI took about 72 minutes: 17.4 in the five read-path
+  runs, 19.6 in the ten mismatch samples, 4.4 in the model bench and 5.1
+  in the delay-line fault's model run, as sampled from each process every
+  5 s, and the remainder in short runs.
+
+  The budget is therefore open. The macro runs are three quarters of it,
+  and a budget of 180 leaves them about 22 minutes each. Going back to a
+  relative tolerance of 1e-3 needs the cause of the sf_cold stop to be
+  found and mended in the circuit, and would bring them to about 30
+  minutes each, so the iterations of each macro cycle must fall as well.

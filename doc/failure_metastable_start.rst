@@ -26,10 +26,20 @@ Fix
   ``tests/cell_state.test`` checks the file against its script and the
   netlists.
 
-Cost
-  The operating point with the starting states takes longer. The copy of
-  the deck cut at 20 ns took 122 s of CPU with the states, of which the
-  transient was 330 iterations, while the copy without them reached its
-  stop at 14.8 ns in 71 s and 3,308 iterations. The states of the input
-  latches and flip-flop masters, which are open at the start, account for
-  about 17 s of that.
+Cost, and the switches that replaced .ic
+  The states were first set with ``.ic`` on both nodes of every element.
+  While the operating point holds them, ngspice clears the matrix row of
+  each such node on every Newton iteration by a pass over all 13,360
+  equations of the macro, so the operating point took longer. A copy of
+  the sf_cold deck cut at 0.3 ns took 14 s of analysis with no states,
+  95 s with ``.ic`` on both nodes, 55 s with ``.ic`` on one node of each
+  element, and 13 s when each state node was tied to its level through a
+  100 ohm switch that opens in the first picosecond. A ``.nodeset`` on
+  both nodes took 40 s, and a ``.nodeset`` on Q alone left every cell
+  with Q low at the operating point. The switches
+  are what the script now writes, for one node of each element, and the
+  leakage bench's states are set the same way. In that copy every cell
+  and every flip-flop slave held its drawn level at 0.3 ns, while the
+  open input latches and flip-flop masters had followed their inputs, as
+  they did with ``.ic``. The leakage state test took 83 s of CPU with the
+  switches against 387 s with ``.ic``.
