@@ -16,3 +16,6 @@ Fix
   writes, and released after the operating point, and the clock stays low
   for a 3 us run capped at 50 ns steps. The bench then took about
   1.5 minutes and gave 0.778 nA a bit with every cell in its state.
+  The states are now set through switches that open in the first
+  picosecond, which cut the operating point's time (note "Cells resolved
+  together at the operating point").
