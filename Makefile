@@ -138,7 +138,8 @@ guard-step: layout
 	( for run in $(GUARD_RUNS); do \
 	    set -- $$run; \
 	    signoff sim $$1 read_path --corner $$2 --at vdd=$$3 --at temp=$$4 $(GUARD_POINT) \
-	      --out build/guard_step/$$2; \
+	      --out build/guard_step/$$2 \
+	      || echo "guard-step: signoff sim at $$2 exited with $$?"; \
 	  done ) > build/guard_step/sim.log 2>&1 & run=$$!; \
 	while kill -0 $$run 2>/dev/null; do \
 	  sleep 60; \

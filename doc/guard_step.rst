@@ -35,16 +35,17 @@ locked code.
 corner and at ss_cold_bcs, with the sweep cut at code 10 and without the
 restore reads, beside the nominal run with the slow cell, and
 ``benches/guard_step_summary.tcl`` sums the run logs up. Run G2 is
-``make guard-step`` on revision 2b22421, whose cells and benches are
-those of e8848e1, at ss_cold (50 samples, about 75 minutes beside other
-runs) and at ss_cold_bcs, where it was stopped after 16 samples to leave
-the machine to the crossings. The other four corners were not run in this
-revision, because the 306 runs take about 730 CPU minutes. Run D3 is
-``signoff sim`` of the read-path bench without mismatch at every corner,
-at ss_cold_bcs and at the stretch point, and of the model bench at tt, on
-revision e8848e1. Run DL is a scratch deck of the delay line alone with
-ideal input edges and 40 fixed-seed samples at ss_cold, which is not kept
-in the project.
+``make guard-step`` on revision 2b22421 at ss_cold (50 samples, about 75
+minutes beside other runs). Run G3 is ``make guard-step`` on revision
+4d30c1a with its corner list set to the other five, ss_cold_bcs, sf_cold,
+fs_hot, ff_hot and tt, on 8 jobs (255 runs in about 105 minutes). The
+cells, the read-path deck, the corner files and the summary script of
+both revisions are those of e8848e1, so G2's ss_cold and G3 together are
+the whole target on this delay line. Run D3 is ``signoff sim`` of the
+read-path bench without mismatch at every corner, at ss_cold_bcs and at
+the stretch point, and of the model bench at tt, on revision e8848e1. Run
+DL is a scratch deck of the delay line alone with ideal input edges and
+40 fixed-seed samples at ss_cold, which is not kept in the project.
 
 3. Results
 ==========
@@ -68,7 +69,7 @@ given below.
    * - Zero-slack margin at the locked code 3, nominal
      - 0.187 ns
 
-The table below gives the 50-sample figures of run G2.
+The table below gives the 50-sample figures of runs G2 (ss_cold) and G3.
 
 .. list-table::
    :header-rows: 1
@@ -76,27 +77,59 @@ The table below gives the 50-sample figures of run G2.
    * - Figure
      - ss_cold
      - ss_cold_bcs
+     - sf_cold
+     - fs_hot
+     - ff_hot
+     - tt
    * - Samples with a value
      - 49 of 50
-     - 16 (run stopped)
+     - 50
+     - 50
+     - 50
+     - 50
+     - 50
    * - First passing code, least to greatest
      - 2 to 3
      - 2 to 3
+     - 1 to 2
+     - 2 to 3
+     - 2 to 2
+     - 2 to 2
    * - Least step over codes 2 to 10, least sample (ns)
      - 0.614
      - 0.515
-   * - Mean step over codes 2 to 10, spread (one sigma over mean)
+     - 0.559
+     - 0.374
+     - 0.132
+     - 0.180
+   * - Step spread, one sigma over the mean
      - 3.24%
-     - 3.74%
+     - 3.20%
+     - 3.07%
+     - 2.36%
+     - 1.80%
+     - 2.19%
    * - Nominal 66 mV cell's extra SENSE time (ns)
      - 0.486
      - 0.489
+     - 0.315
+     - 0.167
+     - 0.023
+     - 0.044
    * - Samples whose least step is below that time
+     - 0
+     - 0
+     - 0
+     - 0
      - 0
      - 0
    * - Samples with a wrong bit at their own locked code
      - 0
-     - 1 (sample 4)
+     - 4 (samples 4, 25, 36 and 37)
+     - 0
+     - 0
+     - 0
+     - 0
 
 4. Findings
 ===========
@@ -109,21 +142,45 @@ transient stopped on a tiny timestep 107 ns into the sweep, with the
 solver's trouble at the bench's clock node, as sample 18 did in run G.
 A lost sample counts as a failed check.
 
-At ss_cold_bcs every one of the 16 samples has a least step above the
-66 mV cell's nominal extra time (0.515 ns against 0.489 ns), and the step
-spreads by 3.74%. Sample 4 read word 8 wrong at its locked code 3. Its
-first passing code is 2, set by the cells of words 0 and 1, and SAE at
-code 3 rose 3.684 ns after CLK, 0.037 ns after the slow cell's flip-flop
-master crossed half supply, too little for the capture. The slow cell of
-that sample carries its own mismatch on top of the 66 mV, so the step,
-which clears a 4 sigma cell, does not clear every such cell when the
-first passing code lands just after the calibrated words are ready.
+At ss_cold_bcs every sample's least step is above the 66 mV cell's
+nominal extra time (0.515 ns against 0.489 ns), and the step spreads by
+3.20%, but four of the 50 samples read word 8 wrong at their locked code
+3. In each of them the flip-flop's master was shut while it was still
+falling. SAE rose 0.32 to 0.43 ns after the slow cell's SENSE, while
+the master node M crossed half supply 0.39 to 0.44 ns after SENSE, and
+its inverted node MB then crossed half supply 10.5 to 10.7 ns after the
+wordline, against 2.32 to 3.02 ns in the 47 other runs there. The
+margin that the guard must give is therefore the slow cell's extra time
+plus the master's own delay from SENSE, which the capture margin of the
+read-path bench (SAE less SENSE) does not count. In these samples the
+step less the slow cell's extra time was 0.026 to 0.199 ns. The bcs
+capacitance shrinks the MIM units and so the step, while the slow cell's
+extra time stays about the same.
 
-The guard therefore stays in the pending list: the four corners tt,
-ff_hot, sf_cold and fs_hot and the other 34 samples at ss_cold_bcs have
-not been run, and one sample at ss_cold_bcs reads wrong. A larger unit
-cannot be taken alone, because it lets code 1 pass at sf_cold (note
-"Code 1 passing with a deep stack copy").
+At sf_cold 4 of the 50 samples first pass at code 1 (samples 12, 16, 28
+and 31) and lock code 2, where every word reads right. Calibration still
+sees code 0 fail in them, but the project row's range of 2 to 9, which
+the nominal run and CI's samples at ss_cold hold, is not held by every
+die at sf_cold (note "Code 1 passing with a deep stack copy").
+
+At fs_hot, ff_hot and tt the guard holds in all 50 samples. The step
+spreads by 2.36%, 1.80% and 2.19%, every sample's least step clears the
+66 mV cell's nominal extra time by 0.206, 0.110 and 0.136 ns or more,
+and every sample reads every word right at its own locked code.
+
+``make guard-step`` itself stopped before its summary in run G3, because
+each corner's ``signoff sim`` exits non-zero on the restore rows that the
+runs without restore reads do not measure. The summary was run by hand
+on the same folders (``benches/guard_step_summary.tcl`` on G2's ss_cold
+and G3's five corners), and it fails, as the samples at ss_cold_bcs and
+the lost sample at ss_cold require. The target now runs the summary
+whatever the exit status of each corner's run, and the summary counts a
+run without a value as lost.
+
+The guard therefore stays in the pending list. A larger unit cannot be
+taken alone, because it lets code 1 pass at sf_cold in more dice. A
+master that follows SENSE faster, or a capture edge timed against the
+master rather than against SENSE, is the next design step.
 
 5. Attempts
 ===========
@@ -147,8 +204,9 @@ Three designs of the delay line have been run against the guard.
        with a deep stack copy").
    * - Two in series and three in parallel, 5.75 um unit (revision
        e8848e1)
-     - Step spread 3.24% at ss_cold and 3.74% at ss_cold_bcs (run G2), and
-0.9 x least step x (1 - 3 x spread) is 0.547 ns against 0.486 ns at
-ss_cold. Every sample's least step clears the 66 mV cell at both. One of
-16 samples at ss_cold_bcs reads word 8 wrong at its locked code, and one
-of 50 at ss_cold was lost to a timestep stop.
+     - Step spread 3.24% at ss_cold (run G2) and 3.20% at ss_cold_bcs
+       (run G3), and 0.9 x least step x (1 - 3 x spread) is 0.547 ns
+       against 0.486 ns at ss_cold. Every sample's least step clears the
+       66 mV cell at every corner. Four of 50 samples at ss_cold_bcs read
+       word 8 wrong at their locked code, 4 of 50 at sf_cold first pass
+       at code 1, and one of 50 at ss_cold was lost to a timestep stop.

@@ -67,7 +67,7 @@ fixed-seed mismatch samples at 0.9 V. The runs are named below the table.
 | Zero-slack margin, slow cell, worst corner | at least 0 (project row) | 0.147 ns, ff_hot (K) | 0.147 ns, ff_hot (D3, N5) | |
 | Wrong bits of the reads at code 10 after two writes, ten idle cycles and a read at code 15, every corner | 0 (project row) | 8 at ss_cold after two writes (F2) | 0 at every corner (D3, N5), and 0 in the fall-sequence bench at ss_cold and ff_hot (F3) | |
 | Least level of the delay line's node at those reads | at least 0.98 VDD (project row) | 0.76 VDD at ss_cold (F2) | 0.9998 VDD, ss_cold (D3, N5) | |
-| Step spread, one sigma over the mean, ss_cold | at most 4% (plan) | 7.2%, the read current of the single stack copy (G) | 3.24%, 50 samples (G2) | |
+| Step spread, one sigma over the mean, ss_cold | at most 4% (plan) | 7.2%, the read current of the single stack copy (G) | 3.24%, 50 samples (G2), and 1.80 to 3.20% at the other corners and ss_cold_bcs (G3) | |
 | Least step over codes 2 to 10 at ss_cold against the 66 mV cell's extra time | 0.9 x step x (1 - 3 x spread) at least that time (plan) | 0.592 against 0.452 ns, one run (R) | 0.673 against 0.486 ns (D3), so 0.547 ns against 0.486 ns | |
 | Read access, tt, 1.2 V | model within 15% of the extracted figure | 1.556 ns (K) | 1.563 ns (N5) | 1.547 ns (D3, N5), 1.01% below |
 | Read access, ff_hot, 1.3 V | none | 1.111 ns (K) | 1.126 ns (N5) | |
@@ -98,7 +98,8 @@ The runs are the following.
 | N2 | the same without the clamps and at a relative tolerance of 1e-3, ended by hand once its macro run at sf_cold had stopped | bf88dff |
 | D3 | `signoff sim` of the read-path bench without mismatch at every corner, at ss_cold_bcs and at ss, 1.2 V, 85 C, with the ten mismatch samples at ss_cold, and of the model bench at tt | e8848e1 |
 | MS | `signoff sim signoff/hilrow.toml macro --corner ss_cold`, beside other runs | e8848e1 |
-| G2 | `make guard-step` at ss_cold and ss_cold_bcs (note "Guard-step sizing") | 2b22421 |
+| G3 | `make guard-step` at ss_cold_bcs, sf_cold, fs_hot, ff_hot and tt, 50 samples each, summed up by hand with run G2's ss_cold (note "Guard-step sizing") | 4d30c1a |
+| G2 | `make guard-step` at ss_cold, and at ss_cold_bcs until it was stopped after 16 samples | 2b22421 |
 | F3, C2 | `make fall-sequence` and `make crossings` (notes "Fall-sequence bench runs" and "Corner crossings") | e8848e1 |
 | FM2 | the model bench at tt on a copy with the delay-line fault's patch applied | e8848e1 |
 | DL | a scratch deck of the delay line alone with ideal edges, 40 fixed-seed samples at ss_cold, not kept (note "Code 1 passing with a deep stack copy") | |
@@ -324,7 +325,7 @@ cores, one core a simulation).
 | `make fall-sequence` | runs the fall-sequence bench at ss_cold and ff_hot | 22 minutes beside other runs (run F3) | `build/fall_sequence/` |
 | `make input-path` | runs the input path bench at ss_cold, ff_hot and tt, whose hold and fall figures set the controller's output delays | 11.5 minutes on 2 cores, 17.4 CPU minutes (run IP2) | `build/input_path/` |
 | `make flow` | runs the controller through the stock OpenROAD flow from scratch, times it at the slow and fast corners, and prints its routing violations, slacks, area and cell count | 67 seconds on 2 threads, 1.3 CPU minutes (run CF1) | `build/flow/` |
-| `make guard-step` | runs the read-path bench with 50 mismatch samples, without the restore reads, at every corner and at ss_cold_bcs, printing the count of finished runs every minute, sums them up, and fails unless the guard holds (note "Guard-step sizing") | about 75 minutes for the 51 runs at ss_cold on 4 jobs beside other runs (run G2); the whole target, 306 runs, is about 730 CPU minutes at that rate and was not run whole in this revision | `build/guard_step/summary.txt` |
+| `make guard-step` | runs the read-path bench with 50 mismatch samples, without the restore reads, at every corner and at ss_cold_bcs, printing the count of finished runs every minute, sums them up, and fails unless the guard holds (note "Guard-step sizing") | about 105 minutes for the 255 runs of ss_cold_bcs, sf_cold, fs_hot, ff_hot and tt on 8 jobs (run G3), and about 75 minutes for the 51 runs at ss_cold on 4 jobs beside other runs (run G2) | `build/guard_step/summary.txt` |
 | `make crossings` | runs the butterfly, write-margin, read-path and fall-sequence benches at the corner crossings of `benches/crossings.toml`, and the macro bench at its seven vertices of the range, printing each macro run's last cycle every minute (note "Corner crossings") | about 100 minutes beside the guard step, the seven macro runs taking 45 to 70 minutes each side by side (run C2) | `build/crossings/spec/table.md` |
 | `make layout` | runs `layout/hilrow_column.tcl` in Magic, which draws the column and writes its GDS and .mag | 1.1 seconds | `build/layout/hilrow_column.gds`, `.mag` |
 | `make drc` | runs Magic's full rules (`drc(full)`) on the flattened column, prints the errors of each rule and their total, and fails on any error | 1.5 seconds | `build/drc/magic_drc.txt` |
