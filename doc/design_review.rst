@@ -217,9 +217,10 @@ A run listed as open is on the pending list of the sign-off configuration.
        and the unit grew until 0.9 times the least step, less three sigma
        of its spread, clears the 66 mV cell's extra time at ss_cold. The
        ten mismatch samples in CI carry the 66 mV cell in word 8.
-     - ``make guard-step`` at every corner and at ss_cold_bcs, run G2
-       (note "Guard-step sizing"). Rows read_path_first_code_mismatch and
-       read_path_locked_errors_mismatch.
+     - ``make guard-step`` at every corner and at ss_cold_bcs, runs G2
+       and G3 (note "Guard-step sizing"): four of 50 samples at
+       ss_cold_bcs read word 8 wrong, so the guard stays pending. Rows
+       read_path_first_code_mismatch and read_path_locked_errors_mismatch.
    * - 23
      - A 100 fF boost capacitor for the write assist overstresses the pass
        devices at 1.3 V.
