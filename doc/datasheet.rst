@@ -16,9 +16,8 @@ its own read stacks discharge it, and a 4-bit delay line that adds 0 to 15
 steps. The delay line is itself a small bitline discharged by a copy of the
 cell's read stack, so its step follows the cell's read current over supply
 and temperature. The copy is three branches of two of the cell's own
-stacks in series, which matches the step to 3.24% (one sigma, run G2),
-and the
-delay line's node is charged from the replica wordline whenever no read is
+stacks in series, which matches the step to 3.24% (one sigma, run G2)
+at ss_cold, and the delay line's node is charged from the replica wordline whenever no read is
 in its high phase, so every read starts from a full node. After reset the controller finds the shortest code at
 which four known words read back, adds one guard step and locks.
 
@@ -276,6 +275,13 @@ back is raised by one guard step and locked. If code 15 is the first to
 pass, or no code passes, cal_fail is set and the code is held at 15.
 cal_done rises on either outcome, at most 71 cycles after the release of
 reset.
+
+The guard step covers a cell with 66 mV more threshold (4 sigma or more
+of read current) in word 8 at the locked code in every one of 50
+mismatch samples at tt, ss_cold, ff_hot, sf_cold and fs_hot. With ss
+devices and bcs passives 4 of 50 samples read that word wrong, and at
+sf_cold 4 of 50 samples first pass at code 1 (runs G2 and G3, note
+"Guard-step sizing").
 
 Every reset recalibrates and so overwrites words 0 to 3, which hold no data
 that survives a reset. rst_n must be released at a rising edge of clk,
@@ -563,10 +569,14 @@ Every figure above names one of the runs below.
      - ``signoff sim`` of the read-path bench at every corner, at
        ss_cold_bcs and at ss, 1.2 V, 85 C, and of the model bench at tt,
        on revision e8848e1
-   * - G2, F3, C2
-     - ``make guard-step`` (ss_cold and ss_cold_bcs only), ``make
-       fall-sequence`` and ``make crossings`` on the cells of revision
+   * - G3
+     - ``make guard-step`` at ss_cold_bcs, sf_cold, fs_hot, ff_hot and tt
+       on revision 4d30c1a, whose cells and read-path deck are those of
        e8848e1
+   * - G2, F3, C2
+     - ``make guard-step`` (ss_cold, and ss_cold_bcs until stopped),
+       ``make fall-sequence`` and ``make crossings`` on the cells of
+       revision e8848e1
    * - FM2
      - the model bench at tt on a copy of revision e8848e1 with the
        delay-line fault's patch applied
