@@ -277,8 +277,9 @@ cal_done rises on either outcome, at most 71 cycles after the release of
 reset.
 
 The guard step covers a cell with 66 mV more threshold (4 sigma or more
-of read current) in word 8 at the locked code in every one of 50
-mismatch samples at tt, ss_cold, ff_hot, sf_cold and fs_hot. With ss
+of read current) in word 8 at the locked code in every mismatch sample
+that ran at tt, ss_cold, ff_hot, sf_cold and fs_hot, 50 at each and 49
+at ss_cold, where one stopped on a tiny timestep. With ss
 devices and bcs passives 4 of 50 samples read that word wrong, and at
 sf_cold 4 of 50 samples first pass at code 1 (runs G2 and G3, note
 "Guard-step sizing").
