@@ -133,7 +133,11 @@ column, against 4.95 ns with the earlier delay line. The matched delay
 line's larger step and its deeper stack copy put the capturing edge later
 (note "Guard-step sizing"). The slow cell of the read-path bench (66 mV
 more threshold, 4 sigma or more of read current) reads right at the
-locked code at every corner (runs D3 and N5).
+locked code at every corner (runs D3 and N5). Over 50 mismatch samples
+it reads right at every corner, but with ss devices and bcs passives 4 of
+50 samples read it wrong, because the guard step does not count the
+delay of the flip-flop's master from SENSE (runs G2 and G3, row
+guard_step).
 
 `.ci/run` printed 268.5 CPU minutes in run N5, on this machine with
 nothing else running, against the budget of 180. The five macro runs took
@@ -141,8 +145,8 @@ nothing else running, against the budget of 180. The five macro runs took
 sf_cold and 36.8 at fs_hot, with 74,000 to 85,000 Newton iterations of
 about 29 ms each. The five read-path runs took 17.4, the ten mismatch
 samples 19.6, the model bench 4.4 and the model run of the delay-line
-fault 5.1, as sampled from each process every 5 s. The budget is open (row ci_cpu_minutes, note "Macro bench slower than
-its CPU budget").
+fault 5.1, as sampled from each process every 5 s. The budget is open
+(row ci_cpu_minutes, note "Macro bench slower than its CPU budget").
 
 The datasheet (`doc/datasheet.rst`) gives every corner's figures. Rows
 that are not met yet, and parts that are not built yet, are listed with
