@@ -133,9 +133,10 @@ column, against 4.95 ns with the earlier delay line. The matched delay
 line's larger step and its deeper stack copy put the capturing edge later
 (note "Guard-step sizing"). The slow cell of the read-path bench (66 mV
 more threshold, 4 sigma or more of read current) reads right at the
-locked code at every corner (runs D3 and N5). Over 50 mismatch samples
-it reads right at every corner, but with ss devices and bcs passives 4 of
-50 samples read it wrong, because the guard step does not count the
+locked code at every corner (runs D3 and N5). It also reads right in
+every mismatch sample of the five corners that ran, 50 at each and 49 at
+ss_cold, but with ss devices and bcs passives 4 of 50 samples read it
+wrong, because the guard step does not count the
 delay of the flip-flop's master from SENSE (runs G2 and G3, row
 guard_step).
 
