@@ -314,29 +314,29 @@ the first passing code of the read-path bench and of the model.
      - 18
      - 0
      - 2
-     - not rerun
+     - 2
    * - ff_hot
      - 3
      - 18
      - 0
      - 2
-     - not rerun
+     - 2
    * - sf_cold
      - 3
      - 18
      - 0
      - 2
-     - not rerun
+     - 2
    * - fs_hot
      - 3
      - 18
      - 0
      - 2
-     - not rerun
+     - 2
 
 The figures are from run N5, all on the extracted column, and the
-read-path bench's and the model's agree with run D3. The model at the
-other corners was last run in run S, on the earlier delay line. The model
+read-path bench's and the model's agree with run D3. The model's first
+passing code at the other corners is from run S2. The model
 locks code 3 in 18 cycles at the typical corner, as the macro does. After the
 lock, March C- with solid data reads every word right on the transistor
 macro at tt (run T1, locked code 3) and on the model (the controller bench
@@ -350,64 +350,60 @@ e8848e1.
 
 The shmoo below comes from the model. At every point of supply (0.8, 0.9,
 1.1 and 1.3 V) and temperature (-20, 27 and 85 C) of each process corner
-the read-path bench times the model (run S). Run S was made on revision
-45bce3b, with the delay line of a single stack copy that was restored only
-while REPL was low, and ``make shmoo`` has not been run on the restored
-and matched delay line of this revision. The shmoo and the drift rows
-that read its recorded parameters therefore describe the earlier delay
-line, and this stands in the pending list. The model locks at each end
-of the supply and temperature range, and then reads word 8, whose cells
-are all 4 sigma slow, at every other point of the same process corner.
-Each square shows the code that the model locks at that point, and its
-colour whether the slow word reads right there after a lock at every end.
+the read-path bench times the model (run S2, on the restored and matched
+delay line). The model locks at each end of the supply and temperature
+range, and then reads word 8, whose cells are all 4 sigma slow, at every
+other point of the same process corner. Each square shows the code that
+the model locks at that point, and its colour whether the slow word reads
+right there after a lock at every end.
 
 .. image:: drift_shmoo.png
 
 Every lock at the ends of 0.9 to 1.3 V and -20 to 85 C, at every process
 corner, reads the slow word right at every point from 0.9 to 1.3 V, so the
-drift errors are zero, as the project's row requires. The code that the
-model locks stays within 3 to 4 over the whole range, 0.8 V included.
+drift errors are zero, as the project's row requires. The model locks
+code 3 at every point, and code 4 at some points of fs.
 
-With 0.8 V in the range (stretch) the slow word fails at four points. At
-ss, 0.8 V, -20 and 27 C it reads wrong after every lock, even one taken
-there, because at that supply the slow cell's extra read time is more than
-one step of the delay line. At fs, 0.8 V, -20 and 27 C it reads wrong after
-every lock at code 3 (1.3 V, or 1.1 V and 85 C) and right after every lock
-at code 4. These are 256 wrong bits over the locks that count (run S), and
-the stretch row stays unmet.
+With 0.8 V in the range (stretch) the slow word fails at two points. At
+ss, 0.8 V, -20 C it reads wrong after every lock, even one taken there,
+because at that supply the slow cell's extra read time is more than one
+step of the delay line. At fs, 0.8 V, -20 C it reads wrong after the
+locks at code 3 taken at 0.9 V and 85 C, and at 1.1 and 1.3 V. These are
+144 wrong bits over the locks that count (run S2), against 256 with the
+earlier delay line (run S), and the stretch row stays unmet.
 
 The model's first passing code equals the read-path bench's at 59 of the
-60 points, and is one above it at ss, 0.8 V, 27 C. Its read access at the
-five locked corners, from runs P and S, is within 2.3% of the extracted
-macro's, as the table below shows.
+60 points, and is one above it at fs, 0.8 V, 85 C. Its read access at the
+five locked corners, from runs N5 (tt) and S2, is within 2.4% of the
+extracted macro's in run N5, as the table below shows.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Model
-     - Extracted macro (run K)
+     - Extracted macro (run N5)
      - Difference
    * - tt
-     - 1.532 ns, code 3
-     - 1.556 ns, code 3
-     - -1.6%
+     - 1.547 ns, code 3
+     - 1.563 ns, code 3
+     - -1.0%
    * - ss_cold
-     - 4.855 ns, code 3
-     - 4.950 ns, code 3
-     - -1.9%
+     - 5.009 ns, code 3
+     - 5.045 ns, code 3
+     - -0.7%
    * - ff_hot
-     - 1.086 ns, code 3
-     - 1.111 ns, code 3
+     - 1.100 ns, code 3
+     - 1.126 ns, code 3
      - -2.3%
    * - sf_cold
-     - 3.888 ns, code 3
-     - 3.972 ns, code 3
-     - -2.1%
+     - 4.012 ns, code 3
+     - 4.064 ns, code 3
+     - -1.3%
    * - fs_hot
-     - 3.280 ns, code 4
-     - 3.338 ns, code 4
-     - -1.7%
+     - 2.961 ns, code 3
+     - 3.002 ns, code 3
+     - -1.4%
 
 6. Power and leakage
 ====================
@@ -570,6 +566,9 @@ Every figure above names one of the runs below.
      - ``signoff sim`` of the read-path bench at every corner, at
        ss_cold_bcs and at ss, 1.2 V, 85 C, and of the model bench at tt,
        on revision e8848e1
+   * - S2
+     - the steps of ``make shmoo`` on revision 4d30c1a, with the model
+       bench's 60 points run on 8 jobs
    * - G3
      - ``make guard-step`` at ss_cold_bcs, sf_cold, fs_hot, ff_hot and tt
        on revision 4d30c1a, whose cells and read-path deck are those of

@@ -75,8 +75,8 @@ fixed-seed mismatch samples at 0.9 V. The runs are named below the table.
 | Read access, sf_cold, 0.9 V | at most 8 ns (extracted) | 3.972 ns (K) | 4.064 ns (N5) | |
 | Read access, ss_cold, 0.9 V | at most 8 ns (extracted), 5.5 ns budget (plan) | 4.950 ns (K) | 5.045 ns (N5), 5.098 ns (MS, .ic states at 1e-3) | |
 | Read access, ss, 1.2 V, 85 C (stretch) | under 4 ns | 2.054 ns, macro (K) | 2.054 ns, read-path bench (D3, N5); 2.056 ns, macro (C2) | |
-| Slow-cell read errors after a lock at either end of 0.9 to 1.3 V and -20 to 85 C, every process corner | 0 (project row) | 0 (S, model) | not rerun on this delay line (pending) | |
-| The same with 0.8 V in the range (stretch) | 0 | 256 wrong bits, at ss and fs at 0.8 V, -20 and 27 C (S, model) | not rerun | |
+| Slow-cell read errors after a lock at either end of 0.9 to 1.3 V and -20 to 85 C, every process corner | 0 (project row) | 0 (S, model) | 0 (S2, model) | |
+| The same with 0.8 V in the range (stretch) | 0 | 256 wrong bits, at ss and fs at 0.8 V, -20 and 27 C (S, model) | 144 wrong bits, at ss and fs at 0.8 V, -20 C (S2, model) | |
 | March C- errors, tt | 0 (project check) | 0 (T1, note "March C- test") | not rerun | |
 | Average power, tt, 50 MHz | at most 200 uW | 160.0 uW (K) | 161.8 uW (N5) | |
 | Hold margin, mean less 4 sigma, worst corner (ff_hot) | at least 60 mV | 293.2 mV (K) | 293.2 mV (N5) | |
@@ -107,6 +107,7 @@ The runs are the following.
 | K | the same | 3d07116 |
 | B | the same, before the column was drawn | 9140f70 |
 | P | `signoff sim signoff/hilrow.toml model --corner tt` | 45bce3b |
+| S2 | the steps of `make shmoo` run by hand, with the model bench's 60 points on 8 jobs instead of 3 | 4d30c1a |
 | S | `make shmoo`, the model bench at 60 points of supply, temperature and process, and the model on them | 45bce3b |
 | R | `signoff sim` of the read-path bench at ss_cold | 31e8228 |
 | F, F2 | `make fall-sequence` (note "Fall-sequence bench runs") | 9140f70, 3d07116 |
@@ -324,7 +325,7 @@ cores, one core a simulation).
 | `make test` | draws the column and runs Magic's DRC and the project's rule script on it, then the controller, cosim, march, measurement and rule-script tests, then `signoff run` on each configuration in `signoff/` | 50 minutes on 8 cores, 268.5 CPU minutes (run N5) | `build/signoff/hilrow/`, `build/signoff/column/` |
 | `make march` | runs March C- on the controller and core model in Icarus, on the parameters that `make model` wrote at tt (or `MODEL_PARAMETERS=FILE`), then on the transistor macro at tt, printing its progress every 30 seconds; fails unless both runs end with `march_errors = 0` (note "March C- test") | under a second for the model, 44 minutes and 43.9 CPU minutes for the macro (run T1, beside other runs) | `build/march_model/run.log`, `build/march/` |
 | `make model` | runs the model bench at tt: the read-path deck over all 16 codes on the extracted column, then the controller and pattern driver on the model timed by it, printing the model's parameters, locked code and read access | about 3 minutes, one core (run P) | `build/model/spec/model/tt/` |
-| `make shmoo` | runs the model bench at 60 points (0.8, 0.9, 1.1 and 1.3 V, -20, 27 and 85 C, five process corners), records their parameters in `model/drift_parameters.txt`, then runs `make shmoo-run shmoo-png` | 27 minutes on 6 cores for the 60 model bench runs, then under 20 seconds (run S) | `build/shmoo/`, `model/drift_parameters.txt` |
+| `make shmoo` | runs the model bench at 60 points (0.8, 0.9, 1.1 and 1.3 V, -20, 27 and 85 C, five process corners), records their parameters in `model/drift_parameters.txt`, then runs `make shmoo-run shmoo-png` | 45 minutes for the 60 model bench runs on 8 jobs (run S2, its steps run by hand), 27 minutes on 6 cores in run S, then under 20 seconds | `build/shmoo/`, `model/drift_parameters.txt` |
 | `make shmoo-run` | locks the model at every point of each process corner and reads the slow word at every other point, on the recorded parameters, and prints the drift figures | under a second (run S) | `build/drift/shmoo.csv` |
 | `make shmoo-png` | draws the shmoo for the datasheet, with matplotlib installed into `build/venv` on first use | 13 seconds with the installation, in the first shmoo before run S | `doc/drift_shmoo.png` |
 | `make fall-sequence` | runs the fall-sequence bench at ss_cold and ff_hot | 22 minutes beside other runs (run F3) | `build/fall_sequence/` |
