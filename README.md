@@ -108,7 +108,7 @@ The runs are the following.
 | B | the same, before the column was drawn | 9140f70 |
 | P | `signoff sim signoff/hilrow.toml model --corner tt` | 45bce3b |
 | S2 | the steps of `make shmoo` run by hand, with the model bench's 60 points on 8 jobs instead of 3 | 4d30c1a |
-| DC | `signoff sim signoff/hilrow.toml drift` on the parameters of run S2, the only input of CI that changed after run N5: drift_lock 0, drift_errors 0, drift_errors_0v8 144 | 9eca925 |
+| DC | `signoff sim signoff/hilrow.toml drift` on the parameters of run S2, the only bench input that changed after run N5 (the rest are documents, the pending list and the guard-step recipe): drift_lock 0, drift_errors 0, drift_errors_0v8 144 | 9eca925 |
 | S | `make shmoo`, the model bench at 60 points of supply, temperature and process, and the model on them | 45bce3b |
 | R | `signoff sim` of the read-path bench at ss_cold | 31e8228 |
 | F, F2 | `make fall-sequence` (note "Fall-sequence bench runs") | 9140f70, 3d07116 |
