@@ -18,7 +18,10 @@ XPI  SN    SENSE VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1
 XNI  SN    SENSE VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 XNM  SN    SAE_B M   VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
 XPM  SN    SAE   M   VDD sg13_lv_pmos w=0.30u l=0.13u ng=1
-XPMB MB    M     VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1
+* XPMB is 0.60 wide so that MB follows M before SAE shuts the master. At
+* 0.30 um, MB lagged a slow SENSE at ss, 0.9 V, -20 C and bcs capacitance,
+* and the keeper, still driven by the old MB, pulled M back to its old value.
+XPMB MB    M     VDD VDD sg13_lv_pmos w=0.60u l=0.13u ng=1
 XNMB MB    M     VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 
 * master hold, a weak inverter through a pass gate shut while SAE is low

@@ -340,11 +340,13 @@ cut  via1  3.915  -1.45
 set origin [list 0 $row_b]
 
 # devices
+# XPMB is centred 0.15 below the row to keep its 0.60 diffusion clear of
+# the VDD rail. Its drain reaches down onto MB's end of lane 1.
 fet  pe_XSL_XPI   pmos  0.30  0.13  1.175   0.15
 fet  pe_XSL_XPM   pmos  0.30  0.13  1.685   0.15
 fet  pe_XSL_XPKG  pmos  0.15  0.13  3.275   0.15
 fet  pe_XSL_XPKI  pmos  0.15  0.30  3.930   0.15
-fet  pe_XSL_XPMB  pmos  0.30  0.13  5.065   0.15
+fet  pe_XSL_XPMB  pmos  0.60  0.13  5.065   0.00
 fet  pe_XSL_XNI   nmos  0.15  0.13  1.175  -1.41
 fet  pe_XSL_XNM   nmos  0.30  0.13  2.225  -1.41
 fet  pe_XSL_XNKG  nmos  0.15  0.13  3.275  -1.41
@@ -402,7 +404,6 @@ cut  via1  0.485  -0.22
 # M on lane 2
 rect  metal1  2.845   -0.71  5.195   -0.55
 rect  metal1  2.845  -0.735  3.135  -0.525
-rect  poly    5.000   -0.48  5.130   -0.18
 rect  poly    4.520  -1.155  4.650   -0.78
 gate_contact  5.065  -0.63
 gate_contact  4.585  -0.63
