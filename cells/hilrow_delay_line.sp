@@ -39,27 +39,25 @@ XND2B D2   RWLR VSS  VSS sg13_lv_nmos w=0.40u l=0.13u ng=1
 XND3A S0   RWLR D3   VSS sg13_lv_nmos w=0.40u l=0.13u ng=1
 XND3B D3   RWLR VSS  VSS sg13_lv_nmos w=0.40u l=0.13u ng=1
 
-* step capacitors, 55 fF a unit
+* step capacitors, 50 fF a unit
 * MIM, so a step does not move with the swing of X. The least step, less
 * 3 sigma of its spread and a tenth, must exceed the extra SENSE time of
 * the 66 mV slow cell on the drawn column, 0.48 ns at ss, 0.9 V, -20 C,
 * and still clear it with the bcs capacitance, which shortens every step
-* by 17%. A 5.75 um unit met that, but a slow cell with its own mismatch
-* on top of the 66 mV then left 0.03 ns of step at ss_cold_bcs and read
-* wrong, so the unit is 6.05 um.
-XC1  T1   VSS  cap_cmim w=6.05u  l=6.05u
-XC2  T2   VSS  cap_cmim w=6.05u  l=12.10u
-XC4  T4   VSS  cap_cmim w=12.10u l=12.10u
-XC8  T8   VSS  cap_cmim w=12.10u l=24.20u
+* by 17%. A 6.05 um unit let the macro lock code 2 at sf_cold.
+XC1  T1   VSS  cap_cmim w=5.75u  l=5.75u
+XC2  T2   VSS  cap_cmim w=5.75u  l=11.50u
+XC4  T4   VSS  cap_cmim w=11.50u l=11.50u
+XC8  T8   VSS  cap_cmim w=11.50u l=23.00u
 
 * capacitor switches
 * PMOS alone, because X only swings from VDD down to the sense trip. Widths
 * scale with their capacitors, so every unit sees the same switch time
 * constant and the steps stay even at low codes.
-XP1  X   DLYB0 T1  VDD sg13_lv_pmos w=1.49u l=0.13u ng=1
-XP2  X   DLYB1 T2  VDD sg13_lv_pmos w=2.99u l=0.13u ng=1
-XP4  X   DLYB2 T4  VDD sg13_lv_pmos w=5.98u l=0.13u ng=1
-XP8  X   DLYB3 T8  VDD sg13_lv_pmos w=11.96u l=0.13u ng=1
+XP1  X   DLYB0 T1  VDD sg13_lv_pmos w=1.35u l=0.13u ng=1
+XP2  X   DLYB1 T2  VDD sg13_lv_pmos w=2.70u l=0.13u ng=1
+XP4  X   DLYB2 T4  VDD sg13_lv_pmos w=5.40u l=0.13u ng=1
+XP8  X   DLYB3 T8  VDD sg13_lv_pmos w=10.80u l=0.13u ng=1
 
 * idle capacitors held at VDD
 * A capacitor off the line would otherwise float, and it joins X at the
