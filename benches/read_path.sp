@@ -177,8 +177,9 @@ XSTD  stack_s   vdd_stack 0       0 sg13_lv_nmos w=0.40u l=0.13u ng=1
 Vslow slow_vt 0 {slow * slow_shift}
 
 * At the sign-off default relative tolerance of 1e-3 two mismatch samples
-* at ss_cold stopped on a tiny timestep at the bench's clock buffer, 3 ns
-* into the locked run. The deck runs at 5e-4, as the macro does.
+* at ss_cold stopped on a tiny timestep at the bench's clock buffer, one
+* in the sweep and one 3 ns into the locked run. The deck runs at 5e-4,
+* as the macro does.
 .option abstol=1e-10 reltol=5e-4 klu
 
 .control

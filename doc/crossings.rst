@@ -52,6 +52,12 @@ its fixed-seed random state. The benches ran side by side with other runs,
 so their times are not given. The figures of run C, on revision 9140f70
 before the column was drawn, are kept in the revision history.
 
+``make crossings`` has not been run on the current design, whose
+flip-flop has a wider MB pull-up and whose delay line has a 6.05 um unit
+(note "Flip-flop master lost to its keeper"), and whose benches start
+their states through switches at a relative tolerance of 5e-4. The
+figures of run C2 below are therefore those of the previous design.
+
 .. list-table::
    :header-rows: 1
 

@@ -399,3 +399,15 @@ extracted.
        operating point").
      - ``tests/cell_state.test`` and ``tests/leakage_state.test``, and
        the macro rows, run N5.
+   * - L9
+     - At ss_cold_bcs 4 of 50 mismatch samples read the 66 mV cell wrong
+       at their locked code. The master of the column's flip-flop had
+       taken the new value when SAE shut it, but MB had not followed M,
+       so the keeper pulled M back.
+     - high
+     - XPMB is 0.60 um wide in the schematic and the drawn column, which
+       saved three of the four samples. A larger delay unit saved the
+       fourth but let the macro lock code 2 at sf_cold, so it was not
+       kept (note "Flip-flop master lost to its keeper").
+     - ``make guard-step``, run G4 (note "Guard-step sizing"), and
+       ``signoff run signoff/column.toml``.

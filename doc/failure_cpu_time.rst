@@ -95,3 +95,23 @@ The restored delay line
   relative tolerance of 1e-3 needs the cause of the sf_cold stop to be
   found and mended in the circuit, and would bring them to about 30
   minutes each, so the iterations of each macro cycle must fall as well.
+
+Further solver settings
+  Copies of the tt macro deck of run N5 cut at 200 ns took 7,555
+  iterations over 1,828 time points, 444 of them rejected, at the
+  relative tolerance of 5e-4. The load of the 5,173 PSP devices took 240
+  of the run's 269 seconds. The iteration limit per time point (itl4 of
+  5 and of 20) left every count unchanged, so the rejected points are
+  refused on their truncation error, not on Newton's convergence. The
+  charge tolerance sets that error for the small charges of the core: a
+  chgtol of 3e-14 and 1e-13 instead of 1e-14 took 5,262 and 3,579
+  iterations, but moved DOUT's first edge by 27 and 61 ps from a run at
+  2.5e-4, where the deck's own 5e-4 is 9 ps from it, and the full sf_cold
+  run at 1e-13 stopped on a tiny timestep 364 ns in. Trapezoidal
+  integration with a little damping (xmu of 0.45) took 5,488 iterations
+  at 5e-4 and 4,550 at 1e-3 on the cut tt deck, but at 1e-3 the full
+  runs stopped at sf_cold (103 ns) and ss_cold (604 ns), and at 5e-4 the
+  sf_cold and ss_cold runs took 15.0 CPU minutes to cycle 40, against
+  about 16 for gear (whole runs of 97 cycles in 38.2 and 39.6 minutes in
+  run N5). None of them was kept. The runs were copies of run N5's decks,
+  run side by side with other runs, and are not kept in the project.

@@ -240,10 +240,11 @@ never rises and calibration counts it as failing. At ss_cold SAE rises
 The stack copy is three branches of two of the cell's own read stacks in
 series, so it follows the cell's read current at 1.5 times its value with
 six times the gate area, and its step spreads by 3.24% (one sigma) over
-50 samples at ss_cold (run G2). Each unit is 5.75 um square, about 50 fF, sized so that 0.9 times
-the least step, less three sigma of its spread, clears the extra SENSE
-time of the 66 mV cell at ss_cold, and the step still clears it with the
-bcs capacitance (note "Guard-step sizing").
+50 samples at ss_cold (run G2). Each unit is 5.75 um square, about 50
+fF, sized so that 0.9 times the least step, less three sigma of its
+spread, clears the extra SENSE time of the 66 mV cell at ss_cold, and the
+step still clears it with the bcs capacitance (note "Guard-step
+sizing").
 
 The controller's own bench and reset test, which run it in Icarus around
 the core model, and their results are described in note "Calibration
