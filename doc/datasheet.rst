@@ -161,43 +161,43 @@ model's figure beside the macro's at the typical corner.
      - 5.045 ns
      - at most 8 ns
      - extracted column
-     - N5
+     - N8
    * - sf_cold
      - 0.9 V, -20 C
-     - 4.064 ns
+     - 4.067 ns
      - at most 8 ns
      - extracted column
-     - N5
+     - N8
    * - fs_hot
      - 0.9 V, 85 C
      - 3.002 ns
      - at most 8 ns
      - extracted column
-     - N5
+     - N8
    * - tt
      - 1.2 V, 27 C
      - 1.563 ns
      - none
      - extracted column
-     - N5
+     - N8
    * - tt
      - 1.2 V, 27 C
-     - 1.547 ns, 1.01% below the macro
+     - 1.542 ns, 1.3% below the macro
      - within 15% of the macro
      - model
-     - N5
+     - N8
    * - ff_hot
      - 1.3 V, 85 C
      - 1.126 ns
      - none
      - extracted column
-     - N5
+     - N8
    * - ss, stretch
      - 1.2 V, 85 C
-     - 2.054 ns
+     - 2.049 ns
      - under 4 ns (stretch)
      - extracted column, read-path bench at the locked code
-     - D3, N5
+     - N8
    * - ss, stretch
      - 1.2 V, 85 C
      - 2.056 ns
@@ -207,8 +207,8 @@ model's figure beside the macro's at the typical corner.
 
 With the earlier delay line run K gave 4.950, 3.972, 3.338, 1.556 and
 1.111 ns at ss_cold, sf_cold, fs_hot, tt and ff_hot. The stretch point's
-macro run of C2 started its cells with .ic at a relative tolerance of
-1e-3 (note "Macro bench stops at sf_cold"). The column, with its 16 cells and periphery, is the extracted drawn
+macro run of C2, on the previous flip-flop, started its cells with .ic
+at a relative tolerance of 1e-3 (note "Macro bench stops at sf_cold"). The column, with its 16 cells and periphery, is the extracted drawn
 layout in every column position. The timing block, the decoder and the
 input latches are schematics with estimated wire loads.
 
@@ -226,9 +226,8 @@ supply, because that is what a capture needs. A capture that would come
 after the read phase has ended never comes. The parameters come from the
 read-path bench run over all 16 codes at the model bench's corner, whose
 column is extracted. The figures at the typical corner are given below,
-from run D3. With them the model's read access is 1.547 ns. The macro's
-run at tt on this delay line did not end, so the two are not compared
-here, and run K's macro gave 1.556 ns with the earlier one.
+from run D3. With the parameters of run N8's model bench the model's read
+access is 1.542 ns, 1.3% below the macro's 1.563 ns in the same run.
 
 .. list-table::
    :header-rows: 1
@@ -276,13 +275,16 @@ pass, or no code passes, cal_fail is set and the code is held at 15.
 cal_done rises on either outcome, at most 71 cycles after the release of
 reset.
 
-The guard step covers a cell with 66 mV more threshold (4 sigma or more
-of read current) in word 8 at the locked code in every mismatch sample
-that ran at tt, ss_cold, ff_hot, sf_cold and fs_hot, 50 at each and 49
-at ss_cold, where one stopped on a tiny timestep. With ss
-devices and bcs passives 4 of 50 samples read that word wrong, and at
-sf_cold 4 of 50 samples first pass at code 1 (runs G2 and G3, note
-"Guard-step sizing").
+With the flip-flop's earlier 0.30 um MB pull-up, the guard step covered
+a cell with 66 mV more threshold (4 sigma or more of read current) in
+word 8 at the locked code in every mismatch sample that ran at tt,
+ss_cold, ff_hot, sf_cold and fs_hot, 50 at each and 49 at ss_cold, where
+one stopped on a tiny timestep. With ss devices and bcs passives 4 of 50
+samples read that word wrong, and at sf_cold 4 of 50 samples first pass
+at code 1 (runs G2 and G3, note "Guard-step sizing"). The pull-up is now
+0.60 um (note "Flip-flop master lost to its keeper"). With it, 43 of 50
+samples at ss_cold_bcs ran and only sample 25 read word 8 wrong, while
+seven runs were lost to time-outs beside CI (run G4).
 
 Every reset recalibrates and so overwrites words 0 to 3, which hold no data
 that survives a reset. rst_n must be released at a rising edge of clk,
@@ -334,8 +336,7 @@ the first passing code of the read-path bench and of the model.
      - 2
      - 2
 
-The figures are from run N5, all on the extracted column, and the
-read-path bench's and the model's agree with run D3. The model's first
+The figures are from run N8, all on the extracted column. The model's first
 passing code at the other corners is from run S2. The model
 locks code 3 in 18 cycles at the typical corner, as the macro does. After the
 lock, March C- with solid data reads every word right on the transistor
@@ -351,7 +352,8 @@ e8848e1.
 The shmoo below comes from the model. At every point of supply (0.8, 0.9,
 1.1 and 1.3 V) and temperature (-20, 27 and 85 C) of each process corner
 the read-path bench times the model (run S2, on the restored and matched
-delay line). The model locks at each end of the supply and temperature
+delay line, with the flip-flop's earlier 0.30 um MB pull-up, since the
+shmoo was not run again after the pull-up was widened). The model locks at each end of the supply and temperature
 range, and then reads word 8, whose cells are all 4 sigma slow, at every
 other point of the same process corner. Each square shows the code that
 the model locks at that point, and its colour whether the slow word reads
@@ -374,20 +376,21 @@ earlier delay line (run S), and the stretch row stays unmet.
 
 The model's first passing code equals the read-path bench's at 59 of the
 60 points, and is one above it at fs, 0.8 V, 85 C. Its read access at the
-five locked corners, from runs N5 (tt) and S2, is within 2.4% of the
-extracted macro's in run N5, as the table below shows.
+five locked corners, from runs N8 (tt) and S2 (the other corners, taken
+with the 0.30 um MB pull-up of the flip-flop), is within 2.4% of the
+extracted macro's in run N8, as the table below shows.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Model
-     - Extracted macro (run N5)
+     - Extracted macro (run N8)
      - Difference
    * - tt
-     - 1.547 ns, code 3
+     - 1.542 ns, code 3
      - 1.563 ns, code 3
-     - -1.0%
+     - -1.3%
    * - ss_cold
      - 5.009 ns, code 3
      - 5.045 ns, code 3
@@ -398,8 +401,8 @@ extracted macro's in run N5, as the table below shows.
      - -2.3%
    * - sf_cold
      - 4.012 ns, code 3
-     - 4.064 ns, code 3
-     - -1.3%
+     - 4.067 ns, code 3
+     - -1.4%
    * - fs_hot
      - 2.961 ns, code 3
      - 3.002 ns, code 3
@@ -425,27 +428,27 @@ the bitlines. The figures at every corner are given below.
      - Periphery leakage
    * - tt
      - 1.2 V, 27 C
-     - 161.8 uW (N5)
+     - 162.1 uW (N8)
      - 0.025 nA (Q)
      - 32.5 nA (Q)
    * - ss_cold
      - 0.9 V, -20 C
-     - 86.6 uW (N5)
+     - 86.9 uW (N8)
      - 0.008 nA (Q)
      - 2.8 nA (Q)
    * - ff_hot
      - 1.3 V, 85 C
-     - 202.8 uW (N5)
-     - 0.911 nA (N5)
-     - 1518 nA (N5)
+     - 203.5 uW (N8)
+     - 0.911 nA (N8)
+     - 1518 nA (N8)
    * - sf_cold
      - 0.9 V, -20 C
-     - 87.9 uW (N5)
+     - 88.1 uW (N8)
      - 0.006 nA (Q)
      - 6.6 nA (Q)
    * - fs_hot
      - 0.9 V, 85 C
-     - 89.2 uW (N5)
+     - 89.5 uW (N8)
      - 0.221 nA (Q)
      - 205.6 nA (Q)
    * - ss, stretch
@@ -456,7 +459,7 @@ the bitlines. The figures at every corner are given below.
 
 Every figure is from the extracted column. The leakage figures of run Q
 at tt, ss_cold, sf_cold and fs_hot were taken before the delay line was
-restored and matched, whose added devices sit in the periphery. Run N5
+restored and matched, whose added devices sit in the periphery. Run N8
 ran the leakage bench at ff_hot only, where its row is. The specification bounds
 average power at the typical corner (at most 200 uW) and cell leakage at
 ff_hot (at most 2 nA per bit). The power at ff_hot, 1.3 V, is above
@@ -471,7 +474,7 @@ without the controller.
 
 The hold and wordline write margins are DC sweeps of one schematic cell at
 0.9 V, over 200 fixed-seed mismatch samples at each corner. The table
-gives mean less 4 sigma, from run N5, the same as run K's, since the
+gives mean less 4 sigma, from run N8, the same as runs K and N5, since the
 cells are unchanged.
 
 .. list-table::
@@ -545,6 +548,14 @@ Every figure above names one of the runs below.
 
    * - Run
      - What was run
+   * - N8
+     - ``.ci/run`` on a fresh clone of revision 93fd3f7 with an empty HOME,
+       beside the guard-step run G4 at the lowest priority: SIGNOFF PASS,
+       378.0 CPU minutes. Its cells are those of this revision
+   * - N7, N6
+     - the same on revisions 2e64f35 (a mismatch sample at ss_cold stopped
+       on a tiny timestep with the read-path deck at 1e-3) and 760ee0a
+       (6.05 um delay unit, macro locked code 2 at sf_cold)
    * - N5
      - ``.ci/run`` on a fresh clone of revision 4d30c1a with an empty HOME,
        on this machine with nothing else running: SIGNOFF PASS, 268.5 CPU

@@ -115,3 +115,13 @@ Further solver settings
   about 16 for gear (whole runs of 97 cycles in 38.2 and 39.6 minutes in
   run N5). None of them was kept. The runs were copies of run N5's decks,
   run side by side with other runs, and are not kept in the project.
+
+The read-path deck at 5e-4
+  In run N7 (revision 2e64f35) one of CI's ten mismatch samples at
+  ss_cold stopped on a tiny timestep at the bench's clock buffer with the
+  read-path deck at 1e-3, and a copy at 5e-4 ran through and read right,
+  so the deck runs at 5e-4. In run N8, beside a guard-step run at the
+  lowest priority, the five read-path runs took 35.2 CPU minutes, the ten
+  samples 43.5 and the model bench 8.9, against 19.2, 23.2 and 4.6 in run
+  N7, and the five macro runs 47.6 to 54.4 each. ``.ci/run`` printed
+  378.0 CPU minutes there. It was not run again with nothing else running.

@@ -47,6 +47,16 @@ the stretch point, and of the model bench at tt, on revision e8848e1. Run
 DL is a scratch deck of the delay line alone with ideal input edges and
 40 fixed-seed samples at ss_cold, which is not kept in the project.
 
+Run G4 is ``make guard-step`` on revision e88a928 with its corner list
+set to ss_cold_bcs and ss_cold, on 8 jobs at the lowest priority beside
+the end of CI run N8. Its flip-flop has the 0.60 um MB pull-up (note
+"Flip-flop master lost to its keeper") and its read-path deck runs at a
+relative tolerance of 5e-4. The run was stopped at the end of the
+session, after ss_cold_bcs and before ss_cold had finished. Its first
+eight runs at ss_cold_bcs, the nominal run and samples 1 to 7, ran while
+CI took the cores and hit signoff's time-out of 30 minutes, so they count
+as lost.
+
 3. Results
 ==========
 
@@ -177,6 +187,14 @@ the lost sample at ss_cold require. The target now runs the summary
 whatever the exit status of each corner's run, and the summary counts a
 run without a value as lost.
 
+With the flip-flop's MB pull-up widened to 0.60 um (run G4, note
+"Flip-flop master lost to its keeper"), 43 of the 50 samples at
+ss_cold_bcs ran and only sample 25 read word 8 wrong. Its slow cell
+carries its own mismatch on top of the 66 mV, and the step leaves 0.028
+ns over that cell's extra time. The step spread there is 3.27%, and every
+sample's least step is 0.518 ns or more. Seven runs, among them the
+nominal run, were lost to signoff's time-out while CI took the cores.
+
 The guard therefore stays in the pending list. A larger unit cannot be
 taken alone, because it lets code 1 pass at sf_cold in more dice. A
 master that follows SENSE faster, or a capture edge timed against the
@@ -185,7 +203,8 @@ master rather than against SENSE, is the next design step.
 5. Attempts
 ===========
 
-Three designs of the delay line have been run against the guard.
+Four designs of the delay line and flip-flop have been run against the
+guard, and a fifth was tried in scratch decks and the macro.
 
 .. list-table::
    :header-rows: 1
@@ -210,3 +229,14 @@ Three designs of the delay line have been run against the guard.
        66 mV cell at every corner. Four of 50 samples at ss_cold_bcs read
        word 8 wrong at their locked code, 4 of 50 at sf_cold first pass
        at code 1, and one of 50 at ss_cold was lost to a timestep stop.
+   * - The same with the flip-flop's MB pull-up XPMB widened from 0.30 to
+       0.60 um (revision e88a928)
+     - At ss_cold_bcs (run G4) 43 of 50 samples ran and 7 were lost to
+       time-outs beside CI. Only sample 25 read word 8 wrong, with 0.028
+       ns of step over its slow cell's extra time, and samples 36 and 37
+       read right. The least step was 0.518 ns and the step spread 3.27%.
+       The other corners were not run on this revision.
+   * - The same with a 6.05 um unit as well (revision 760ee0a, not kept)
+     - In scratch decks of the four failing samples of G3 every word read
+       right, but the macro at sf_cold locked code 2 in run N6, outside
+       the range of 3 to 10.

@@ -57,41 +57,45 @@ fixed-seed mismatch samples at 0.9 V. The runs are named below the table.
 
 | Figure | Specification | Earlier delay line | This revision | Model |
 |---|---|---|---|---|
-| Pattern errors, tt | 0 | 0 (K) | 0 (N5) | 0 (D3) |
-| Pattern errors, ss_cold, ff_hot, sf_cold, fs_hot | 0 | 0, 0, 0, 0 (K) | 0, 0, 0, 0 (N5) | |
-| Pattern errors at the seven other vertices of 0.9 to 1.3 V and -20 to 85 C, ss and ff | 0 (project check) | the bench stopped at ss, 0.9 V, 85 C (finding 26) | 0 at every vertex (C2, with .ic states at a relative tolerance of 1e-3, not rerun with the state switches and 5e-4) | |
-| Cycles from reset to lock, every corner run | at most 80 | 18 to 22 (K) | 18 at every corner (N5) and at the seven vertices (C2) | 18 at tt (D3) |
-| Locked code, tt, ss_cold, ff_hot, sf_cold, fs_hot | 3 to 10 (project row) | 3, 3, 3, 3, 4 (K) | 3, 3, 3, 3, 3 (N5), and 3 at the seven vertices (C2) | 3 at tt (D3) |
-| First passing code of the read-path bench, same order | 2 to 9 (project row) | 2, 2, 2, 2, 3 (K) | 2, 2, 2, 2, 2 (D3, N5) | 2 at tt (D3, N5) |
-| First passing code, 10 mismatch samples at ss_cold | 2 to 9 (project row) | 2 to 3, word 8 at its drawn threshold (K) | 2 to 3, with the 66 mV cell in word 8, 0 read errors at the locked code (D3, N5) | |
-| Zero-slack margin, slow cell, worst corner | at least 0 (project row) | 0.147 ns, ff_hot (K) | 0.147 ns, ff_hot (D3, N5) | |
-| Wrong bits of the reads at code 10 after two writes, ten idle cycles and a read at code 15, every corner | 0 (project row) | 8 at ss_cold after two writes (F2) | 0 at every corner (D3, N5), and 0 in the fall-sequence bench at ss_cold and ff_hot (F3) | |
-| Least level of the delay line's node at those reads | at least 0.98 VDD (project row) | 0.76 VDD at ss_cold (F2) | 0.9998 VDD, ss_cold (D3, N5) | |
+| Pattern errors, tt | 0 | 0 (K) | 0 (N8) | 0 (D3) |
+| Pattern errors, ss_cold, ff_hot, sf_cold, fs_hot | 0 | 0, 0, 0, 0 (K) | 0, 0, 0, 0 (N8) | |
+| Pattern errors at the seven other vertices of 0.9 to 1.3 V and -20 to 85 C, ss and ff | 0 (project check) | the bench stopped at ss, 0.9 V, 85 C (finding 26) | 0 at every vertex (C2, on the previous flip-flop, with .ic states at a relative tolerance of 1e-3, not rerun on this revision) | |
+| Cycles from reset to lock, every corner run | at most 80 | 18 to 22 (K) | 18 at every corner (N8) and at the seven vertices (C2) | 18 at tt (D3) |
+| Locked code, tt, ss_cold, ff_hot, sf_cold, fs_hot | 3 to 10 (project row) | 3, 3, 3, 3, 4 (K) | 3, 3, 3, 3, 3 (N8), and 3 at the seven vertices (C2) | 3 at tt (D3) |
+| First passing code of the read-path bench, same order | 2 to 9 (project row) | 2, 2, 2, 2, 3 (K) | 2, 2, 2, 2, 2 (N8) | 2 at tt (N8) |
+| First passing code, 10 mismatch samples at ss_cold | 2 to 9 (project row) | 2 to 3, word 8 at its drawn threshold (K) | 2 in all ten, with the 66 mV cell in word 8, 0 read errors at the locked code (N8) | |
+| Zero-slack margin, slow cell, worst corner | at least 0 (project row) | 0.147 ns, ff_hot (K) | 0.144 ns, ff_hot (N8) | |
+| Wrong bits of the reads at code 10 after two writes, ten idle cycles and a read at code 15, every corner | 0 (project row) | 8 at ss_cold after two writes (F2) | 0 at every corner (N8), and 0 in the fall-sequence bench at ss_cold and ff_hot (F3, previous flip-flop) | |
+| Least level of the delay line's node at those reads | at least 0.98 VDD (project row) | 0.76 VDD at ss_cold (F2) | 0.9998 VDD, ss_cold (N8) | |
 | Step spread, one sigma over the mean, ss_cold | at most 4% (plan) | 7.2%, the read current of the single stack copy (G) | 3.24%, 50 samples (G2), and 1.80 to 3.20% at the other corners and ss_cold_bcs (G3) | |
-| Least step over codes 2 to 10 at ss_cold against the 66 mV cell's extra time | 0.9 x step x (1 - 3 x spread) at least that time (plan) | 0.592 against 0.452 ns, one run (R) | 0.673 against 0.486 ns (D3), so 0.547 ns against 0.486 ns | |
-| Read access, tt, 1.2 V | model within 15% of the extracted figure | 1.556 ns (K) | 1.563 ns (N5) | 1.547 ns (D3, N5), 1.01% below |
-| Read access, ff_hot, 1.3 V | none | 1.111 ns (K) | 1.126 ns (N5) | |
-| Read access, fs_hot, 0.9 V | at most 8 ns (extracted) | 3.338 ns (K) | 3.002 ns (N5) | |
-| Read access, sf_cold, 0.9 V | at most 8 ns (extracted) | 3.972 ns (K) | 4.064 ns (N5) | |
-| Read access, ss_cold, 0.9 V | at most 8 ns (extracted), 5.5 ns budget (plan) | 4.950 ns (K) | 5.045 ns (N5), 5.098 ns (MS, .ic states at 1e-3) | |
-| Read access, ss, 1.2 V, 85 C (stretch) | under 4 ns | 2.054 ns, macro (K) | 2.054 ns, read-path bench (D3, N5); 2.056 ns, macro (C2) | |
+| Least step over codes 2 to 10 at ss_cold against the 66 mV cell's extra time | 0.9 x step x (1 - 3 x spread) at least that time (plan) | 0.592 against 0.452 ns, one run (R) | 0.675 against 0.480 ns (N8), so 0.548 ns against 0.480 ns | |
+| Read access, tt, 1.2 V | model within 15% of the extracted figure | 1.556 ns (K) | 1.563 ns (N8) | 1.542 ns (N8), 1.3% below |
+| Read access, ff_hot, 1.3 V | none | 1.111 ns (K) | 1.126 ns (N8) | |
+| Read access, fs_hot, 0.9 V | at most 8 ns (extracted) | 3.338 ns (K) | 3.002 ns (N8) | |
+| Read access, sf_cold, 0.9 V | at most 8 ns (extracted) | 3.972 ns (K) | 4.067 ns (N8) | |
+| Read access, ss_cold, 0.9 V | at most 8 ns (extracted), 5.5 ns budget (plan) | 4.950 ns (K) | 5.045 ns (N8) | |
+| Read access, ss, 1.2 V, 85 C (stretch) | under 4 ns | 2.054 ns, macro (K) | 2.049 ns, read-path bench (N8); 2.056 ns, macro on the previous flip-flop (C2) | |
 | Slow-cell read errors after a lock at either end of 0.9 to 1.3 V and -20 to 85 C, every process corner | 0 (project row) | 0 (S, model) | 0 (S2, model) | |
 | The same with 0.8 V in the range (stretch) | 0 | 256 wrong bits, at ss and fs at 0.8 V, -20 and 27 C (S, model) | 144 wrong bits, at ss and fs at 0.8 V, -20 C (S2, model) | |
 | March C- errors, tt | 0 (project check) | 0 (T1, note "March C- test") | not rerun | |
-| Average power, tt, 50 MHz | at most 200 uW | 160.0 uW (K) | 161.8 uW (N5) | |
-| Hold margin, mean less 4 sigma, worst corner (ff_hot) | at least 60 mV | 293.2 mV (K) | 293.2 mV (N5) | |
-| Write margin, mean less 4 sigma, worst corner (sf_cold) | at least 100 mV | 202.1 mV (K) | 202.1 mV (N5) | |
-| Write margin, ss_cold, 0.8 V, mean and sigma (stretch) | at least 100 mV | 193.7 and 13.0 mV (K) | 193.7 and 13.0 mV (N5) | |
-| Cell standby leakage with the bitline share, ff, 1.3 V, 85 C | at most 2 nA | 0.911 nA, all ones (K) | 0.911 nA, all ones (N5) | |
-| Periphery standby leakage, ff, 1.3 V, 85 C | reported | 1.57 uA (K) | 1.52 uA (N5) | |
+| Average power, tt, 50 MHz | at most 200 uW | 160.0 uW (K) | 162.1 uW (N8) | |
+| Hold margin, mean less 4 sigma, worst corner (ff_hot) | at least 60 mV | 293.2 mV (K) | 293.2 mV (N8) | |
+| Write margin, mean less 4 sigma, worst corner (sf_cold) | at least 100 mV | 202.1 mV (K) | 202.1 mV (N8) | |
+| Write margin, ss_cold, 0.8 V, mean and sigma (stretch) | at least 100 mV | 193.7 and 13.0 mV (K) | 193.7 and 13.0 mV (N8) | |
+| Cell standby leakage with the bitline share, ff, 1.3 V, 85 C | at most 2 nA | 0.911 nA, all ones (K) | 0.911 nA, all ones (N8) | |
+| Periphery standby leakage, ff, 1.3 V, 85 C | reported | 1.57 uA (K) | 1.52 uA (N8) | |
 | Least fall-sequence step, ss_cold and ff_hot | none (budget 0.2 ns) | 0.573 and 0.269 ns (F2) | 0.573 and 0.270 ns (F3) | |
-| Controller: routing violations, setup and hold slack at the slow and fast corners, 5% derate | 0, at least 0 | 0; 1.379 and 0.373 ns slow, 1.624 and 0.129 ns fast (CF1) | the same (N5) | |
+| Controller: routing violations, setup and hold slack at the slow and fast corners, 5% derate | 0, at least 0 | 0; 1.379 and 0.373 ns slow, 1.624 and 0.129 ns fast (CF1) | the same (N8) | |
 | Column area, bitcell | cell at most 15 um2 (plan) | 484.24 um2, cell 21.96 um2 (K) | 484.24 um2, column unchanged (K) | |
 
 The runs are the following.
 
 | Run | What was run | Revision |
 |---|---|---|
+| N8 | `.ci/run` on a fresh clone with an empty HOME and the specification's folder beside it, with the guard-step run G4 beside it at the lowest priority: SIGNOFF PASS on both configurations in 66 minutes, 378.0 CPU minutes | 93fd3f7, which differs from this revision in a comment of the read-path deck and in documents |
+| N7 | the same, beside the first points of a drift shmoo at the lowest priority, which were then stopped: SIGNOFF FAIL, since mismatch sample 1 at ss_cold stopped on a tiny timestep with the read-path deck at a relative tolerance of 1e-3; every macro row was met, 292.8 CPU minutes | 2e64f35 |
+| N6 | the same with a 6.05 um delay unit, beside other runs, ended once the macro at sf_cold had locked code 2 (note "Flip-flop master lost to its keeper") | 760ee0a |
+| FK | scratch copies of the read-path decks of runs G3 and N5 with the flip-flop or the delay unit changed in the netlist, not kept (note "Flip-flop master lost to its keeper") | 4d30c1a |
 | N5 | `.ci/run` on a fresh clone with an empty HOME and the specification's folder beside it, on this machine with nothing else running: SIGNOFF PASS on both configurations in 50 minutes, 268.5 CPU minutes | 4d30c1a |
 | N4 | the same beside the solver experiments of note "Macro bench stops at sf_cold", with the cells' states still set by .ic: SIGNOFF PASS, 314.8 CPU minutes | f3a71f7 |
 | N3 | the same with the stack nodes of the delay line clamped, ended by hand once its macro run at sf_cold had stopped on a tiny timestep (note "Macro bench stops at sf_cold") | 04adf30 |
@@ -121,35 +125,40 @@ The runs are the following.
 | IP1, CF1 | `make input-path` and `make flow` (note "Controller flow") | 1f980f9 |
 | IP2 | `make input-path`, with the timing block instantiated (note "Controller flow") | ee05b19 |
 
-Run N5 ends in SIGNOFF PASS on both configurations. The macro bench and
-the March C- deck run at a relative tolerance of 5e-4, because at the
+Run N8 ends in SIGNOFF PASS on both configurations. The macro bench, the March C- deck and the
+read-path deck run at a relative tolerance of 5e-4, because at the
 sign-off default of 1e-3 the macro at sf_cold stopped on a tiny timestep
 at the precharge after a fall of CLK (note "Macro bench stops at
-sf_cold"). Every cell, flip-flop and input latch of the core benches
-starts through a switch that opens in the first picosecond (note "Cells
-resolved together at the operating point").
+sf_cold"), and one of CI's mismatch samples at ss_cold stopped at the
+bench's clock buffer (run N7). Every cell, flip-flop and input latch of
+the core benches starts through a switch that opens in the first
+picosecond (note "Cells resolved together at the operating point").
 
-The read access at ss_cold is 5.045 ns in run N5, within the
+The read access at ss_cold is 5.045 ns in run N8, within the
 specification's 8 ns and the plan's budget of 5.5 ns for the extracted
 column, against 4.95 ns with the earlier delay line. The matched delay
 line's larger step and its deeper stack copy put the capturing edge later
 (note "Guard-step sizing"). The slow cell of the read-path bench (66 mV
 more threshold, 4 sigma or more of read current) reads right at the
-locked code at every corner (runs D3 and N5). It also reads right in
-every mismatch sample of the five corners that ran, 50 at each and 49 at
-ss_cold, but with ss devices and bcs passives 4 of 50 samples read it
-wrong, because the guard step does not count the
-delay of the flip-flop's master from SENSE (runs G2 and G3, row
-guard_step).
+locked code at every corner (run N8). With the flip-flop of run G3, whose
+MB pull-up was 0.30 um, 4 of 50 mismatch samples with ss devices and bcs
+passives read it wrong, because MB lagged M and the keeper pulled M back
+(note "Flip-flop master lost to its keeper"). The pull-up is now 0.60 um,
+which saved three of the four samples in scratch decks. In run G4 at ss_cold_bcs 43 of 50 samples ran and only sample 25 read it wrong, while seven runs were lost to time-outs beside CI (note "Guard-step sizing").
 
-`.ci/run` printed 268.5 CPU minutes in run N5, on this machine with
-nothing else running, against the budget of 180. The five macro runs took
-196.9 of them: 42.2 at tt, 39.6 at ss_cold, 40.1 at ff_hot, 38.2 at
-sf_cold and 36.8 at fs_hot, with 74,000 to 85,000 Newton iterations of
-about 29 ms each. The five read-path runs took 17.4, the ten mismatch
-samples 19.6, the model bench 4.4 and the model run of the delay-line
-fault 5.1, as sampled from each process every 5 s. The budget is open
-(row ci_cpu_minutes, note "Macro bench slower than its CPU budget").
+`.ci/run` printed 378.0 CPU minutes in run N8, against the budget of
+180, and 268.5 in run N5 (revision 4d30c1a, nothing else running). In run
+N8 the five macro runs took 257.4 minutes (54.4 at tt, 51.7 at ss_cold, 52.6 at ff_hot, 51.1 at sf_cold and 47.6 at fs_hot), with 73,000 to 85,000 Newton
+iterations of about 30 ms each, and the five read-path runs, the ten
+mismatch samples and the model bench 35.2, 43.5 and 8.9 minutes. The read-path runs cost about half as much again since their deck moved to 5e-4, and every figure of the run is inflated by the guard-step run beside it, which took the cores that CI left free, as sampled from each process
+every 5 s. The budget is open (row ci_cpu_minutes, note "Macro bench
+slower than its CPU budget").
+
+The drift shmoo's parameters (`model/drift_parameters.txt`, run S2) were
+taken on revision 4d30c1a, with the 0.30 um MB pull-up. They were not
+taken again on this revision, so the drift rows judge the model on the
+earlier flip-flop's timing. The shmoo's figures below are from that
+flip-flop.
 
 The datasheet (`doc/datasheet.rst`) gives every corner's figures. Rows
 that are not met yet, and parts that are not built yet, are listed with
@@ -323,8 +332,8 @@ cores, one core a simulation).
 
 | Command | Does | Time | Results |
 |---|---|---|---|
-| `make` | builds the controller and bench driver for d_cosim and runs the macro bench at the typical corner, printing its figures and, every 10 cycles, its progress | about 42 minutes, from the macro run at tt of run N5 beside the four other macro runs (not timed as a make run) | `build/macro/` |
-| `make test` | draws the column and runs Magic's DRC and the project's rule script on it, then the controller, cosim, march, measurement and rule-script tests, then `signoff run` on each configuration in `signoff/` | 50 minutes on 8 cores, 268.5 CPU minutes (run N5) | `build/signoff/hilrow/`, `build/signoff/column/` |
+| `make` | builds the controller and bench driver for d_cosim and runs the macro bench at the typical corner, printing its figures and, every 10 cycles, its progress | about 42 minutes, from the macro run at tt of run N5 beside the four other macro runs, and 54 CPU minutes in run N8 beside other runs (not timed as a make run) | `build/macro/` |
+| `make test` | draws the column and runs Magic's DRC and the project's rule script on it, then the controller, cosim, march, measurement and rule-script tests, then `signoff run` on each configuration in `signoff/` | 66 minutes on 8 cores and 378.0 CPU minutes beside a guard-step run (run N8), and 50 minutes and 268.5 CPU minutes with nothing else running on revision 4d30c1a (run N5) | `build/signoff/hilrow/`, `build/signoff/column/` |
 | `make march` | runs March C- on the controller and core model in Icarus, on the parameters that `make model` wrote at tt (or `MODEL_PARAMETERS=FILE`), then on the transistor macro at tt, printing its progress every 30 seconds; fails unless both runs end with `march_errors = 0` (note "March C- test") | under a second for the model, 44 minutes and 43.9 CPU minutes for the macro (run T1, beside other runs) | `build/march_model/run.log`, `build/march/` |
 | `make model` | runs the model bench at tt: the read-path deck over all 16 codes on the extracted column, then the controller and pattern driver on the model timed by it, printing the model's parameters, locked code and read access | about 3 minutes, one core (run P) | `build/model/spec/model/tt/` |
 | `make shmoo` | runs the model bench at 60 points (0.8, 0.9, 1.1 and 1.3 V, -20, 27 and 85 C, five process corners), records their parameters in `model/drift_parameters.txt`, then runs `make shmoo-run shmoo-png` | 45 minutes for the 60 model bench runs on 8 jobs (run S2, its steps run by hand), 27 minutes on 6 cores in run S, then under 20 seconds | `build/shmoo/`, `model/drift_parameters.txt` |
