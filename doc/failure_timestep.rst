@@ -50,3 +50,15 @@ Runs
   through with six active stacks, which is the replica that stands (ngspice
   runs of the deck that ``signoff sim`` wrote for this revision, with only
   the named change).
+
+Read-path mismatch sample at ss_cold
+  In run N7 (``.ci/run`` on revision 2e64f35, with the 0.60 um MB
+  pull-up) CI's mismatch sample 1 at ss_cold stopped on a tiny timestep
+  3 ns into the locked run, with the solver's trouble at the bench's
+  clock buffer (node xckb.net1), so its rows had no value and sign-off
+  failed. A copy of that run's deck stopped at the same point, and a copy
+  at a relative tolerance of 5e-4 ran through and read every word right.
+  Sample 37 at ss_cold had stopped in the sweep in run G2 the same way.
+  The read-path deck now runs at 5e-4, as the macro and March C- decks
+  do, and run N8 ended in SIGNOFF PASS. The cost is in note "Macro bench
+  slower than its CPU budget".
