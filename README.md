@@ -86,7 +86,7 @@ fixed-seed mismatch samples at 0.9 V. The runs are named below the table.
 | Periphery standby leakage, ff, 1.3 V, 85 C | reported | 1.57 uA (K) | 1.52 uA (N8) | |
 | Least fall-sequence step, ss_cold and ff_hot | none (budget 0.2 ns) | 0.573 and 0.269 ns (F2) | 0.573 and 0.270 ns (F3) | |
 | Controller: routing violations, setup and hold slack at the slow and fast corners, 5% derate | 0, at least 0 | 0; 1.379 and 0.373 ns slow, 1.624 and 0.129 ns fast (CF1) | the same (N8) | |
-| Column area, bitcell | cell at most 15 um2 (plan) | 484.24 um2, cell 21.96 um2 (K) | 484.24 um2, column unchanged (K) | |
+| Column area, bitcell | cell at most 15 um2 (plan) | 484.24 um2, cell 21.96 um2 (K) | 484.24 um2, outline unchanged by the wider XPMB (N8) | |
 
 The runs are the following.
 
